@@ -1,0 +1,39 @@
+# junctionref build
+
+BUILD := build
+COSIM := $(BUILD)/cosim
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+CONTROLLER_RTL := rtl/junctionref_cal_cosim.sv rtl/junctionref_cal.sv
+
+.PHONY: cosim cosim-smoke logic
+
+cosim: $(COSIM)/junctionref_cal_cosim.so
+
+# vlnggen names the library after its first .v argument and leaves a bare .so
+# for SystemVerilog sources, so rename it. Fail on -march=native in the log.
+$(COSIM)/junctionref_cal_cosim.so: $(CONTROLLER_RTL)
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	cd $(COSIM) && ngspice vlnggen -- --top-module junctionref_cal_cosim -j 2 \
+		$(addprefix $(ROOT)/,$(CONTROLLER_RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@if grep -q -e '-march=native' $(COSIM)/vlnggen.log; then \
+		echo "error: -march=native reached the compiler, see $(COSIM)/vlnggen.log"; exit 1; fi
+	@test -f $(COSIM)/.so || { cat $(COSIM)/vlnggen.log; \
+		echo "error: vlnggen built no library, see $(COSIM)/vlnggen.log"; exit 1; }
+	mv $(COSIM)/.so $@
+
+cosim-smoke: cosim
+	rm -rf $(BUILD)/smoke
+	mkdir -p $(BUILD)/smoke
+	sed 's|\$$ROOT|$(ROOT)|g' benches/controller.spice > $(BUILD)/smoke/controller.spice
+	sed 's|\$$ROOT/benches/controller.spice|$(ROOT)/$(BUILD)/smoke/controller.spice|' \
+		tests/cases/controller_smoke.sp > $(BUILD)/smoke/controller_smoke.sp
+	cd $(BUILD)/smoke && ngspice -b controller_smoke.sp > controller_smoke.log 2>&1 \
+		|| { cat controller_smoke.log; exit 1; }
+	@grep -E '^(done_us|code|expected_code|smoke_failures) = ' $(BUILD)/smoke/controller_smoke.log \
+		|| { cat $(BUILD)/smoke/controller_smoke.log; echo "error: smoke run printed no figures"; exit 1; }
+	@grep -q '^smoke_failures = 0$$' $(BUILD)/smoke/controller_smoke.log
+
+logic:
+	benches/logic/run.sh

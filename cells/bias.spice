@@ -1,0 +1,41 @@
+* bias bank, trim reference and output mirror
+.subckt bias vdd vss pg a b c iref_amp iref_trim ibias1 ibias2
+
+* pg hold capacitor
+xcpg vdd pg sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ 5.4 pF holds pg while hold is high
+
+* core branches
+* 90 um2 for 0.6 mV of threshold sigma, and W/L of 10 keeps VDSsat near 0.15 V for branch c at 1.62 V
+xpa a pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
+xpb b pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
+xpc c pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
+
+* amplifier reference
+xpamp iref_amp pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA, PTAT so the pair's gm stays flat
+
+* trim reference, PTAT plus VGS/R
+* xmz2 follows so that the gate voltage of xmz1 sits across xrz
+xpz1 zd pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA sets the VGS of xmz1
+xmz1 zd zg vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, VGS near 0.6 V falls with temperature
+xmz2 zm zd zg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower
+xrz zg vss vss sky130_fd_pr__res_high_po w=0.35 l=620 $ 0.6 MOhm gives 1 uA
+xpzm zm zm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS/R current in
+xpzo zs zm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of it to the sum
+xpz2 zs pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA PTAT to the sum
+xmzs zs zs vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sum, 1 uA
+xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.75 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 in 11.5 gives the 87 nA of eight DAC units
+
+* output mirror, low-voltage cascode with n = 1
+xpin nin pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA input
+xpcb vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.5 uA for the cascode bias
+xn5 vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L an eighth at half the current, so VGS is VT + 2 Vov
+xn3 nin vb nm vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cascode
+xn4 nm nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, Vov near 0.2 V
+xn1a na nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 1, matched to xn4
+xn2a ibias1 vb na vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 1 cascode
+xn1b nb nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 2, matched to xn4
+xn2b ibias2 vb nb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 2 cascode
+
+* wire estimates
+cw_pg pg vss 40f
+.ends bias
