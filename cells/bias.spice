@@ -23,7 +23,7 @@ xpzm zm zm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xpzo zs zm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of it to the sum
 xpz2 zs pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA PTAT to the sum
 xmzs zs zs vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sum, 1 uA
-xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.75 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 in 11.5 gives the 87 nA of eight DAC units
+xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 in 48 gives about 27 nA for eight DAC units, a 0.5 mV step
 
 * output mirror, low-voltage cascode with n = 1
 xpin nin pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA input

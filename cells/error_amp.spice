@@ -17,6 +17,7 @@ xsw_s gate_b short x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 * tail mirror
 xmref iref_amp iref_amp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, VDSsat near 0.1 V at 125 C
 xmtail tail iref_amp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref, 2 uA PTAT tail
+xmtail_floor tail sink_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA floor keeps the pair awake when pg is high
 
 * second stage sink
 * Biased from vdd through a resistor, not from pg. A sink that follows pg is a
@@ -38,10 +39,12 @@ xm2_2 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.
 * Miller compensation, opened by hold
 xcc drain_b miller sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, crossover near 0.5 MHz
 xrz miller miller_sw vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 59 kOhm puts the zero under the pg pole, 61 to 77 deg over corners
-xsw_miller miller_sw hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_miller_n miller_sw hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries amp_out near 1 V at fast_hot
 
 * output to pg, opened by hold
-xsw_hold pg hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pg stays below 1.0 V, so one NMOS passes it
+xsw_hold_n pg hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pg from 0.15 V
+xsw_hold_p pg hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to 1.0 V, where the NMOS alone is a large resistor
 
 * trim reference
 xmtref iref_trim iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
