@@ -42,25 +42,39 @@ xrz miller miller_sw vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 59 kOhm puts th
 xsw_miller_n miller_sw hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries amp_out near 1 V at fast_hot
 
+* hold-mode load on drain_b
+* While hold is high, drain_b is tied through 1 MOhm to a replica of its own closed-loop
+* level, so the preamplifier settles in under a cycle instead of slewing on the DAC's nanoamperes.
+xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
+xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG matches
+xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm, preamplifier gain near 30 and 0.4 us
+xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw_rh_n drain_b hold rh_end vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * output to pg, opened by hold
 xsw_hold_n pg hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pg from 0.15 V
 xsw_hold_p pg hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to 1.0 V, where the NMOS alone is a large resistor
 
 * trim reference
-xmtref iref_trim iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
+* An NMOS follower drives the DAC gate line, since the diode alone charges its 6 pF of gates
+* with 27 nA and takes about 100 us to settle after power-up.
+xmtref iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
+xmtfol vdd iref_trim trim_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line follower
+xmtsink trim_gate sink_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA for the follower
+xctref iref_trim vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets the reference loop's crossover below the gate line pole
 
 * trim DAC, 6 bits, unit 1 x 10 um
 * a set bit steers its current into drain_b, which lowers amp_out
-xmt0 t0 iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-xmt1 t1 iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units
-xmt2 t2 iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units
-xmt3 t3 iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
-xmt4 t4 iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sixteen units
-xmt5 t5 iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=10 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ thirty-two units
+xmt0 t0 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+xmt1 t1 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units
+xmt2 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units
+xmt3 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
+xmt4 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sixteen units
+xmt5 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=10 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ thirty-two units
 
 * half-step cell
 * half a unit, steered to drain_a while hold is high, so every trial is compared at its code minus one half
-xmth th iref_trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the unit length for half its current
+xmth th trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the unit length for half its current
 xsth_a drain_a hold_n th vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsth_b drain_b hold th vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
