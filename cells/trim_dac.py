@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Type out the trim DAC of cells/error_amp.spice"""
+
+import pathlib
+import sys
+
+BEGIN = "* trim DAC, typed out by cells/trim_dac.py from here to its end line\n"
+END = "* end of trim DAC\n"
+UNIT = "sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+SWITCH = "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+BITS = 6
+REFERENCE_UNITS = 8
+
+
+def section():
+    lines = [BEGIN]
+
+    # Reference diode units
+    lines.append("\n* reference, eight units\n")
+    for unit in range(1, REFERENCE_UNITS + 1):
+        lines.append(f"xmtref_{unit} iref_trim trim_gate vdd vdd {UNIT}\n")
+
+    # Binary-weighted bits, one instance a unit
+    for bit in range(BITS):
+        units = 2**bit
+        lines.append(f"\n* bit {bit}, {units} unit{'s' if units > 1 else ''}\n")
+        for unit in range(1, units + 1):
+            lines.append(f"xmt{bit}_{unit} t{bit} trim_gate vdd vdd {UNIT}\n")
+        lines.append(f"xinv{bit}_p trim{bit}_n trim{bit} vdd vdd {INVERTER_P}\n")
+        lines.append(f"xinv{bit}_n trim{bit}_n trim{bit} vss vss {INVERTER_N}\n")
+        lines.append(f"xst{bit}_a drain_a trim{bit} t{bit} vdd {SWITCH}\n")
+        lines.append(f"xst{bit}_b drain_b trim{bit}_n t{bit} vdd {SWITCH}\n")
+
+    # Half-step cell, two units in series
+    lines.append("\n* half step, two units in series, to drain_a while hold is high\n")
+    lines.append(f"xmth_1 th_mid trim_gate vdd vdd {UNIT}\n")
+    lines.append(f"xmth_2 th trim_gate th_mid vdd {UNIT}\n")
+    lines.append(f"xsth_a drain_a hold_n th vdd {SWITCH}\n")
+    lines.append(f"xsth_b drain_b hold th vdd {SWITCH}\n")
+
+    lines.append(END)
+    return "".join(lines)
+
+
+def main():
+    path = pathlib.Path(__file__).with_name("error_amp.spice")
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        sys.exit(f"{path}: expected one begin and one end line of the trim DAC")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(head + section() + tail)
+    print(f"trim_dac: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
