@@ -4,8 +4,13 @@ BUILD := build
 COSIM := $(BUILD)/cosim
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 CONTROLLER_RTL := rtl/junctionref_cal_cosim.sv rtl/junctionref_cal.sv
+CONFIG ?= signoff/junctionref.toml
+PYTHON ?= python3
+TYPICAL_VDD := 1.8
+RUN := $(BUILD)/run
+RAMP := $(BUILD)/ramp_1ms
 
-.PHONY: cosim cosim-smoke logic
+.PHONY: cosim cosim-smoke logic run test ramp-1ms
 
 cosim: $(COSIM)/junctionref_cal_cosim.so
 
@@ -37,3 +42,26 @@ cosim-smoke: cosim
 
 logic:
 	benches/logic/run.sh
+
+# Run the power-up at typical, print its figures and plot it
+# signoff sim exits 1 on an unmet row, so plot first and then pass its status on.
+run: cosim
+	rm -rf $(RUN)
+	signoff sim $(CONFIG) powerup --corner tt -j 1 --out $(RUN)/signoff; status=$$?; \
+	$(PYTHON) tools/plot_powerup.py $(RUN)/signoff/spec/powerup/tt \
+		--vdd $(TYPICAL_VDD) --output $(RUN)/powerup.png || exit 1; \
+	exit $$status
+
+test:
+	$(PYTHON) -m pytest
+
+# Write runs/ramp_1ms.txt even when a run fails, then fail
+# The 1 ms ramp is a recorded run, not a row, so its bench is added to a copy of
+# the configuration in build/ and CI never runs it.
+ramp-1ms: cosim
+	mkdir -p $(BUILD)
+	printf 'include = "%s"\n\n[[bench]]\nname = "ramp_1ms"\ndeck = "benches/ramp_1ms.sp"\n' \
+		$(CONFIG) > $(RAMP).toml
+	$(PYTHON) tools/record_ramp.py --config $(RAMP).toml --build $(RAMP) \
+		--output runs/ramp_1ms.txt --vdd $(TYPICAL_VDD) \
+		--make-command "make ramp-1ms CONFIG=$(CONFIG)"

@@ -40,6 +40,14 @@ echo "idd_ua = $&idd_ua"
 echo "ibias_ua = $&ibias1_ua"
 echo "ibias_ua = $&ibias2_ua"
 
+* reset held at a working logic supply
+* supply_ok must stay low for a while after vdd passes 1.44 V, the lowest supply of the
+* kit's logic library, so that the controller's asynchronous reset clears a random state.
+meas tran vdd_valid when v(vdd)=1.44 rise=1
+meas tran supply_ok_rise when v(supply_ok)=0.9 rise=1
+let reset_ns = (supply_ok_rise - vdd_valid) * 1e9
+echo "reset_ns = $&reset_ns"
+
 * trim code at the end
 let half = v(vdd)[length(v(vdd))-1]/2
 let code = 0

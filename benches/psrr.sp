@@ -1,0 +1,44 @@
+junctionref supply rejection at mid code
+.include $ROOT/cells/junctionref_analog.spice
+
+* supply with a small-signal source
+vsup vdd 0 dc {vdd} ac 1
+
+* controller levels at mid code
+vlo lo 0 0
+vhi hi 0 {vdd}
+
+* macro
+xdut vdd 0 vref ib1 ib2 lo lo lo lo lo hi lo lo lo supply_ok core_ok cmp junctionref_analog
+
+* loads
+cl vref 0 10p
+xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.save v(vref) v(supply_ok) v(core_ok) v(xdut.pg)
+.control
+
+* Check the operating point. A core that did not start leaves VREF out of its window,
+* and its supply gain would mean nothing.
+op
+let vref_op = v(vref)
+let pg_op = v(xdut.pg)
+echo "vref_op_v = $&vref_op"
+echo "pg_op_v = $&pg_op"
+if vref_op < 1.14
+  echo "error: VREF is $&vref_op V at the operating point, below its window"
+  quit 1
+end
+if vref_op > 1.26
+  echo "error: VREF is $&vref_op V at the operating point, above its window"
+  quit 1
+end
+
+* Take the supply gain at 10 Hz, well below the loop's corner.
+ac lin 1 10 10
+let gain = mag(v(vref))
+let psrr_db = -20 * log10(gain)
+echo "psrr_db = $&psrr_db"
+.endc
+.end

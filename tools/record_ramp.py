@@ -1,0 +1,218 @@
+"""Record of the 1 ms supply ramp"""
+
+import argparse
+import datetime
+import pathlib
+import shlex
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from plot_powerup import MeasureError, read_figures, read_vectors, read_wrdata, single, trim_code
+
+PROGRAM = "record_ramp"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TAIL_LINES = 15
+SIM_STATUS = {1: "a failed run or an unmet row", 2: "a configuration that cannot be read"}
+
+
+class Run:
+    def __init__(self, label, bench, data, folder):
+        self.label = label
+        self.bench = bench
+        self.data = data
+        self.folder = folder
+        self.figures = {}
+        self.notes = []
+        self.problems = []
+
+
+class Job:
+    def __init__(self, command, folder):
+        self.command = command
+        self.folder = folder
+        self.status = None
+        self.output = ""
+        self.problems = []
+
+
+def simulate(job):
+    """Run the benches and keep the output, whatever the outcome."""
+    print(f"{PROGRAM}: running {shlex.join(job.command)}", flush=True)
+    shutil.rmtree(job.folder, ignore_errors=True)
+    completed = subprocess.run(job.command, cwd=ROOT, capture_output=True, text=True)
+    job.status = completed.returncode
+    job.output = (completed.stdout + completed.stderr).strip()
+    print(job.output, flush=True)
+    if job.status != 0:
+        meaning = SIM_STATUS.get(job.status, "an unknown failure")
+        job.problems.append(f"signoff sim exited with {job.status} ({meaning})")
+
+
+def done_point(time, done, supply, vdd):
+    """Return the time where done first passes half the supply, and the supply there."""
+    high = np.flatnonzero(done > vdd / 2)
+    if not high.size:
+        return {}
+    point = {"done_us": time[high[0]] * 1e6}
+    if supply is not None:
+        point["vdd_at_done_v"] = supply[high[0]]
+    return point
+
+
+def read_results(run, vdd):
+    """Take code, final VREF, settle time and the supply at done from the run folder."""
+    folder = run.folder / "spec" / run.bench / "tt"
+    try:
+        run_figures, _ = read_figures(folder / "run.log")
+        run.figures["code"] = single(run_figures, "code", folder / "run.log")
+    except MeasureError as error:
+        run.problems.append(str(error))
+    try:
+        post_figures, run.notes = read_figures(folder / "post.log")
+        run.figures["vref_v"] = single(post_figures, "vref_v", folder / "post.log")
+        if "settle_us" in post_figures:
+            run.figures["settle_us"] = single(post_figures, "settle_us", folder / "post.log")
+    except MeasureError as error:
+        run.problems.append(str(error))
+
+    # Find where done first rose, and the supply there if the deck wrote it
+    try:
+        vectors = read_wrdata(folder / run.data, ["time", "done"])
+        try:
+            supply = read_wrdata(folder / run.data, ["supply"])["supply"]
+        except MeasureError as error:
+            if "no vector 'supply'" not in str(error):
+                raise
+            supply = None
+        run.figures.update(done_point(vectors["time"], vectors["done"], supply, vdd))
+
+        # Check the logged code against the bits, where the deck wrote them
+        code = trim_code(read_vectors(folder / run.data), vdd / 2)
+        if code is not None and "code" in run.figures and code[-1] != run.figures["code"]:
+            run.problems.append(
+                f"code from the data ({code[-1]:.0f}) differs from the run log ({run.figures['code']:.0f})"
+            )
+    except MeasureError as error:
+        run.problems.append(str(error))
+
+
+def same_cells(runs):
+    """Return a problem when the runs did not simulate the same cells."""
+    texts = set()
+    for run in runs:
+        path = run.folder / "spec" / run.bench / "tt" / "cells.spice"
+        if not path.is_file():
+            return [f"{path}: no such file, so the two runs cannot be shown to share their cells"]
+        # Drop the title line, which names the bench
+        lines = path.read_text(encoding="utf-8").splitlines()
+        texts.add("\n".join(line for line in lines if not line.startswith("* The cells of bench ")))
+    if len(texts) > 1:
+        return ["the two runs simulated different cells, so their codes cannot be compared"]
+    return []
+
+
+def revision():
+    """Return the commit and the changed files of the checkout, or a note that it is no clone."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--untracked-files=no"],
+                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    changed = [line[3:] for line in changed if line.strip()]
+    if changed:
+        return f"{commit}, with uncommitted changes in {', '.join(changed)}"
+    return commit
+
+
+def cell(run, name, digits):
+    value = run.figures.get(name)
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def write_record(path, job, runs, make_command, config, revision):
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [
+        "1 ms supply ramp against the 1 us ramp, typical corner (tt, 1.8 V, 27 C)",
+        "",
+        "The figures come from the schematic on transistors: every analog block is",
+        "simulated as kit transistors in ngspice, and the calibration controller runs",
+        "through d_cosim. Both benches ran in one signoff sim command, so they share one",
+        "copy of the cells. They were made by these commands, from the project root:",
+        "",
+        f"    {make_command}",
+        f"    {shlex.join(job.command)}",
+        "",
+        f"Date: {date}",
+        f"Configuration: {config}",
+        f"Revision at the start: {revision}",
+        "",
+        "| Supply ramp | Code | Final VREF (V) | Settled (us after ramp start) | done (us) | VDD at done (V) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for run in runs:
+        lines.append(
+            f"| {run.label} | {cell(run, 'code', 0)} | {cell(run, 'vref_v', 4)} | {cell(run, 'settle_us', 1)}"
+            f" | {cell(run, 'done_us', 1)} | {cell(run, 'vdd_at_done_v', 3)} |"
+        )
+    ramp, short = runs
+    if "code" in ramp.figures and "code" in short.figures:
+        difference = ramp.figures["code"] - short.figures["code"]
+        lines += ["", f"The 1 ms code differs from the 1 us code by {difference:+.0f} steps."]
+    if "vref_v" in ramp.figures and "vref_v" in short.figures:
+        difference = (ramp.figures["vref_v"] - short.figures["vref_v"]) * 1e3
+        lines.append(f"The 1 ms final VREF differs from the 1 us one by {difference:+.1f} mV.")
+
+    # List notes and failures
+    for run in runs:
+        if run.notes or run.problems:
+            lines += ["", f"{run.label} ramp ({run.bench}):"]
+            lines += [f"    {note}" for note in run.notes]
+            lines += [f"    failed: {problem}" for problem in run.problems]
+    if job.problems:
+        lines += [""] + [f"Failed: {problem}" for problem in job.problems]
+    if (job.problems or any(run.problems for run in runs)) and job.output:
+        lines += ["Last lines of its output:"]
+        lines += [f"    {line}" for line in job.output.splitlines()[-TAIL_LINES:]]
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog=PROGRAM, description="Run and record the 1 ms supply ramp")
+    parser.add_argument("--config", required=True, help="signoff configuration with the ramp_1ms and powerup benches")
+    parser.add_argument("--build", type=pathlib.Path, required=True, help="folder for the run folders")
+    parser.add_argument("--output", type=pathlib.Path, required=True, help="record to write")
+    parser.add_argument("--vdd", type=float, required=True, help="typical supply (V)")
+    parser.add_argument("--make-command", required=True, help="command line that started this record")
+    args = parser.parse_args(argv)
+
+    # Run the long ramp and the 1 us ramp on one copy of the cells
+    revision_at_start = revision()
+    command = ["signoff", "sim", args.config, "ramp_1ms", "powerup", "--corner", "tt",
+               "-j", "1", "--out", str(args.build)]
+    job = Job(command, ROOT / args.build)
+    simulate(job)
+    runs = [Run("1 ms", "ramp_1ms", "ramp_1ms.data", job.folder),
+            Run("1 us", "powerup", "powerup.data", job.folder)]
+    for run in runs:
+        read_results(run, args.vdd)
+    job.problems += same_cells(runs)
+
+    # Write the record, failures included
+    write_record(ROOT / args.output, job, runs, args.make_command, args.config, revision_at_start)
+    print((ROOT / args.output).read_text(encoding="utf-8"), end="")
+    print(f"{PROGRAM}: wrote {args.output}")
+    if job.problems or any(run.problems for run in runs):
+        print(f"{PROGRAM}: error: the record lists failures, see {args.output}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
