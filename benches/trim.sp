@@ -12,13 +12,18 @@ vhold hold 0 0
 vshort short 0 0
 
 * analog blocks without the controller's buffers
-* vin sits in the gate_a line, so the pair sees gate_a minus gate_b equal to vin
 xcore 0 x y vref gate_a gate_b drain_a drain_b tail bgr_core
-vin gate_a gate_a_amp 0
 xamp vdd 0 x y gate_a_amp gate_b drain_a drain_b tail pg amp_out iref_amp iref_trim
 + trim0 trim1 trim2 trim3 trim4 trim5 hold short error_amp
 xbias vdd 0 pg x y vref iref_amp iref_trim ib1 ib2 bias
 xstart vdd 0 pg vref sok cok startup
+
+* input source in the gate_a line
+* The pair sees gate_a minus gate_b as vin. The source is off in the closed loop.
+* With pg held, its gain of 1000 on amp_out minus pg moves vin to the null in
+* one op, since amp_out falls as gate_a rises. A dc sweep fine enough to find
+* the same crossing takes close to a minute here.
+evin gate_a gate_a_amp amp_out pg 0
 
 * pg holder
 * 1 TOhm leaves pg free in the closed loop, and 1 Ohm holds it once vpg is set
@@ -33,26 +38,79 @@ xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 .control
 set num_threads=1
 
-* closed loop at mid code
+* close the loop at mid code
+set plot_before = $curplot
 op
+strcmp stale $curplot $plot_before
+if $stale = 0
+  echo "error: the closed-loop op gave no result"
+  quit 1
+end
 let pg_closed = v(pg)
 let vdd_level = v(vdd)
 print v(pg) v(x) v(y) v(drain_a) v(drain_b) v(tail)
 
-* hold pg, then set hold and short
-alter vpg dc = $&pg_closed
-alter rpg resistance = 1
-alter vhold dc = $&vdd_level
-alter vshort dc = $&vdd_level
+* Keep the levels as variables, since each later op makes a plot of its own
+* where these vectors are out of reach.
+set pg_level = "$&pg_closed"
+set vdd_text = "$&vdd_level"
 
-* coarse sweep at mid code
-dc vin -60m 60m 0.5m
-meas dc coarse_32 when v(amp_out)=$&pg_closed cross=1
-let lo = coarse_32 - 1m
-let hi = coarse_32 + 1m
-dc vin $&lo $&hi 5u
-meas dc vin_32 when v(amp_out)=$&pg_closed cross=1
-print vin_32
+* hold pg, then set hold and short
+alter vpg dc = $pg_level
+alter rpg resistance = 1
+alter vhold dc = $vdd_text
+alter vshort dc = $vdd_text
+
+* null the input at each code
+alter evin gain = 1000
+foreach code 32 0 63
+
+  * set the code
+  foreach bit 0 1 2 3 4 5
+    let level = $vdd_text * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+    alter vtrim$bit dc = $&level
+  end
+
+  * find the null
+  set plot_before = $curplot
+  op
+  strcmp stale $curplot $plot_before
+  if $stale = 0
+    echo "error: the op at code $code gave no result"
+    quit 1
+  end
+  let vin = v(gate_a) - v(gate_a_amp)
+  let miss = abs(v(amp_out) - v(pg))
+  let vin_mv = vin * 1e3
+  print v(amp_out) v(pg) v(drain_a) v(drain_b)
+
+  * reject a null that did not settle
+  * A true null leaves amp_out within vin/1000 of pg. A larger miss means that
+  * amp_out never crosses pg, so the code is out of the amplifier's reach.
+  if miss > 100u
+    echo "error: amp_out misses the held pg by $&miss V at code $code, so there is no crossing"
+    quit 1
+  end
+  if abs(vin) > 60m
+    echo "error: the null at code $code lies at $&vin_mv mV, beyond 60 mV"
+    quit 1
+  end
+  set vin_$code = "$&vin_mv"
+end
+
+* take the smaller span from mid code
+echo "vin_0_mv = $vin_0"
+echo "vin_32_mv = $vin_32"
+echo "vin_63_mv = $vin_63"
+let span_low = abs($vin_0 - $vin_32)
+let span_high = abs($vin_63 - $vin_32)
+let range_mv = span_low
+if span_high < span_low
+  let range_mv = span_high
+end
+echo "span_low_mv = $&span_low"
+echo "span_high_mv = $&span_high"
+echo "range_mv = $&range_mv"
 rusage time
 .endc
 .end

@@ -9,34 +9,39 @@ from pathlib import Path
 
 PROGRAM = "vref"
 ROOT = Path(__file__).resolve().parent.parent
+
+# The core comes from signoff's netlist, schematic or extracted, and the other
+# blocks are always their schematics
+BLOCKS = ["error_amp", "bias", "startup", "comparator"]
 LINES = ["trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "hold", "short", "strobe"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|^undefined parameter|too (few|many) parameters", re.I)
 
-# Hold network between the controller and the macro's input buffers. A DC
-# analysis after the transient finds every controller output back at 0, so the
-# controller cannot carry its code into the sweep. During the calibration each
-# line runs from the controller (its own 100 Ohm driver) through rlink to the
-# macro. Before the sweep, rlink is opened and rkeep closed, so that a bench
-# source drives the level that the controller left through the same 100 Ohm.
-HOLD_LINK = """\
-rlink_{line} {line}_ctl {line} 1
-vkeep_{line} {line}_keep 0 dc 0
-rkeep_{line} {line}_keep {line} 1e12
-"""
+# A VREF at 27 C in the sweep further than this from the end of the
+# calibration means that the sweep found another operating point
+HELD_TOLERANCE = 1e-3
 
-DECK = """\
-junctionref VREF over temperature after calibration at 27 C
+COMMON = """\
 .include "{header}"
 .include "{netlist}"
+{blocks}.include "{buffers}"
 .include "{root}/cells/junctionref_analog.spice"
-.include "controller.spice"
+
+* loads
+cl vref 0 10p
+xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+CALIBRATION = """\
+junctionref calibration at 27 C
+{common}.include "controller.spice"
 
 * calibration at 27 C whatever the corner's temperature
 .temp 27
 
-* supply, up in 100 ns, and at vdd in the sweep
-vsup vdd 0 dc {{vdd}} pwl(0 0 100n {{vdd}})
+* supply, up in 100 ns
+vsup vdd 0 pwl(0 0 100n {{vdd}})
 
 * 1 MHz clock through 1 kOhm with 5 ns edges
 vclock clock_source 0 pulse(0 {{vdd}} 0.5u 5n 5n 495n 1u)
@@ -46,17 +51,10 @@ cclock clk 0 5f
 * macro and controller
 xdut vdd 0 vref ib1 ib2 trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe
 + supply_ok core_ok cmp junctionref_analog
-xcal vdd 0 clk supply_ok core_ok cmp trim0_ctl trim1_ctl trim2_ctl trim3_ctl trim4_ctl trim5_ctl
-+ hold_ctl short_ctl strobe_ctl done controller
+xcal vdd 0 clk supply_ok core_ok cmp trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe done
++ controller
 
-* hold network
-{hold_network}
-* loads
-cl vref 0 10p
-xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-.save v(vdd) v(vref) v(done) v(supply_ok) v(core_ok) v(xdut.x) v(xdut.y) {saved}
+.save v(vdd) v(vref) v(done) v(xdut.x) v(xdut.y) {saved}
 .control
 
 * Calibrate, stopping 5 us after done. The run first halts at done and then
@@ -75,59 +73,58 @@ resume
 delete all
 rusage time
 
-* calibrated state
-let half = v(vdd)[length(v(vdd))-1]/2
+* report the calibrated state
 let xy = v(xdut.x) - v(xdut.y)
 let window_start = end_time - 1u
 meas tran xy_calibrated avg xy from=$&window_start to=$&end_time
 let vref_calibrated = v(vref)[length(v(vref))-1]
 echo "vref_calibrated = $&vref_calibrated"
-let code = 0
-let weight = 1
-foreach bit trim0 trim1 trim2 trim3 trim4 trim5
-  let level = v($bit)[length(v($bit))-1]
-  if level > half
-    let code = code + weight
-  end
-  let weight = weight * 2
-end
-echo "code = $&code"
-
-* Move every line to its keep source at the level that the controller left.
-* A level away from both rails means that the controller had not settled.
 foreach line {lines}
   let level = v($line)[length(v($line))-1]
-  if abs(level - half) < 0.4 * half
-    echo "error: $line is at $&level V at the end of the calibration"
-    quit 1
-  end
-  let held = 0
-  if level > half
-    let held = 2 * half
-  end
-  alter rlink_$line resistance = 1e12
-  alter rkeep_$line resistance = 100
-  alter vkeep_$line dc = $&held
+  echo "level_$line = $&level"
 end
+.endc
+.end
+"""
 
-* held point at 27 C
+# The sweep is a fresh deck with the lines on sources. A DC sweep that follows
+# the transient in the same run can land on another operating point of the
+# loop, with core_ok low, while a fresh one finds the calibrated point.
+SWEEP = """\
+junctionref VREF over temperature with the code held
+{common}
+.temp 27
+
+* supply and the levels that the controller left, each through its driver's 100 Ohm
+vsup vdd 0 {{vdd}}
+{sources}
+* macro
+xdut vdd 0 vref ib1 ib2 trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe
++ supply_ok core_ok cmp junctionref_analog
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* check the held point at 27 C
 op
 let xy_held = v(xdut.x) - v(xdut.y)
 let vref_held = v(vref)
 echo "xy_held = $&xy_held"
 echo "vref_held = $&vref_held"
 
-* temperature sweep with the code held
-dc temp -40 125 5
-rusage time
+* sweep the temperature
+* Steps of 15 C keep the run short, since every point of a temperature sweep
+* starts its own operating point, and the curve is smooth enough that the box
+* loses under 0.1 mV between points.
+dc temp -40 125 15
 let vref = v(vref)
 let xy = v(xdut.x) - v(xdut.y)
 let supply_ok = v(supply_ok)
 let core_ok = v(core_ok)
 {level_lets}
-set wr_vecnames
-set wr_singlescale
 wrdata vref.data vref xy supply_ok core_ok {level_names}
+rusage time
 .endc
 .end
 """
@@ -145,36 +142,31 @@ def environment(name):
     return value
 
 
-def write_deck(folder):
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-
-    # Copy the controller with the project root filled in
-    controller = (ROOT / "benches" / "controller.spice").read_text()
-    (folder / "controller.spice").write_text(controller.replace("$ROOT", str(ROOT)))
-
-    # Fill in the deck
-    deck = DECK.format(
-        header=header,
-        netlist=netlist,
-        root=ROOT,
-        hold_network="".join(HOLD_LINK.format(line=line) for line in LINES),
-        saved=" ".join(f"v({line})" for line in LINES),
-        lines=" ".join(LINES),
-        level_lets="\n".join(f"let {line}_level = v({line})" for line in LINES),
-        level_names=" ".join(f"{line}_level" for line in LINES),
-    )
-    path = folder / "vref.sp"
-    path.write_text(deck)
+def buffer_library():
+    path = (Path(environment("PDK_ROOT")) / environment("PDK") / "libs.ref" / "sky130_fd_sc_hd"
+            / "spice" / "sky130_fd_sc_hd.spice")
+    if not path.is_file():
+        fail(f"the kit's standard cell netlist {path} is missing")
     return path
 
 
-def simulate(folder, deck):
-    print(f"{PROGRAM}: simulating {deck.name} at {os.environ.get('SIGNOFF_CORNER', '?')}"
+def common_part():
+    return COMMON.format(
+        header=environment("SIGNOFF_HEADER"),
+        netlist=environment("SIGNOFF_NETLIST"),
+        root=ROOT,
+        blocks="".join(f'.include "{ROOT}/cells/{block}.spice"\n' for block in BLOCKS),
+        buffers=buffer_library(),
+    )
+
+
+def simulate(folder, name, deck):
+    print(f"{PROGRAM}: simulating {name} at {os.environ.get('SIGNOFF_CORNER', '?')}"
           f", seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
-    log = folder / "vref.log"
+    (folder / name).write_text(deck)
+    log = folder / (Path(name).stem + ".log")
     with open(log, "w", encoding="utf-8") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT, check=False)
     text = log.read_text(encoding="utf-8", errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
@@ -192,44 +184,86 @@ def value(text, name):
     return float(found[-1])
 
 
-def check_sweep(folder, text):
+def calibrate(folder):
+    """Run the calibration and return its log and the level of each line."""
+    controller = (ROOT / "benches" / "controller.spice").read_text()
+    (folder / "controller.spice").write_text(controller.replace("$ROOT", str(ROOT)))
+    deck = CALIBRATION.format(
+        common=common_part(),
+        saved=" ".join(f"v({line})" for line in LINES),
+        lines=" ".join(LINES),
+    )
+    text = simulate(folder, "calibration.sp", deck)
+
+    # Take each line to a rail, refusing one that had not settled
+    vdd = float(environment("SIGNOFF_VDD"))
+    levels = {}
+    for line in LINES:
+        level = value(text, f"level_{line}")
+        if abs(level - vdd / 2) < 0.4 * vdd / 2:
+            fail(f"{line} is at {level:g} V at the end of the calibration")
+        levels[line] = vdd if level > vdd / 2 else 0.0
+    return text, levels
+
+
+def sweep(folder, levels):
+    sources = "".join(
+        f"vkeep_{line} {line}_keep 0 {'{vdd}' if levels[line] else 0}\n"
+        f"rkeep_{line} {line}_keep {line} 100\n" for line in LINES
+    )
+    deck = SWEEP.format(
+        common=common_part(),
+        sources=sources,
+        level_lets="\n".join(f"let {line}_level = v({line})" for line in LINES),
+        level_names=" ".join(f"{line}_level" for line in LINES),
+    )
+    return simulate(folder, "sweep.sp", deck)
+
+
+def check_sweep(folder, calibration, swept):
     """Check that the sweep kept the calibrated code and a conducting core."""
     import numpy as np
     from measure.waveform import read_wrdata
 
     names = ["temp-sweep", "supply_ok", "core_ok"] + [f"{line}_level" for line in LINES]
-    sweep = read_wrdata(folder / "vref.data", names)
-    temps = sweep["temp-sweep"]
+    data = read_wrdata(folder / "vref.data", names)
+    temps = data["temp-sweep"]
     half = float(environment("SIGNOFF_VDD")) / 2
 
     # Check the macro's input lines
     for line in LINES:
-        levels = sweep[f"{line}_level"]
+        levels = data[f"{line}_level"]
         if np.any(np.abs(levels - half) < 0.4 * half) or len(set(levels > half)) > 1:
             fail(f"{line} did not keep one logic level through the sweep")
 
     # Check that the core stayed in its window
     for signal in ("supply_ok", "core_ok"):
-        low = temps[sweep[signal] < half]
+        low = temps[data[signal] < half]
         if low.size:
             fail(f"{signal} is low at {low[0]:g} C in the sweep, so the core is not at its operating point")
 
     # Compare the held point at 27 C with the end of the calibration
-    vref_calibrated = value(text, "vref_calibrated")
-    vref_held = value(text, "vref_held")
-    xy_calibrated = value(text, "xy_calibrated")
-    xy_held = value(text, "xy_held")
+    vref_calibrated = value(calibration, "vref_calibrated")
+    vref_held = value(swept, "vref_held")
+    xy_calibrated = value(calibration, "xy_calibrated")
+    xy_held = value(swept, "xy_held")
     print(f"{PROGRAM}: VREF {vref_calibrated:.6f} V after calibration, {vref_held:.6f} V held")
     print(f"{PROGRAM}: x - y {xy_calibrated * 1e3:.4f} mV after calibration, {xy_held * 1e3:.4f} mV held",
           flush=True)
+    if abs(vref_held - vref_calibrated) > HELD_TOLERANCE:
+        fail(f"VREF held at 27 C is {vref_held:.6f} V, not the calibrated {vref_calibrated:.6f} V")
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    deck = write_deck(folder)
-    text = simulate(folder, deck)
-    print(f"code = {value(text, 'code'):.0f}")
-    check_sweep(folder, text)
+    calibration, levels = calibrate(folder)
+
+    # Print the code, trim5 the most significant bit
+    code = sum(1 << bit for bit in range(6) if levels[f"trim{bit}"])
+    print(f"code = {code}")
+
+    swept = sweep(folder, levels)
+    check_sweep(folder, calibration, swept)
 
     # Measure the sweep
     measured = subprocess.run([sys.executable, "-m", "measure.tempco", str(folder / "vref.data")],

@@ -6,24 +6,34 @@ xcpg vdd pg sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ 5.4 pF holds pg while hold is
 
 * core branches
 * 90 um2 for 0.6 mV of threshold sigma, and W/L of 10 keeps VDSsat near 0.15 V for branch c at 1.62 V
-xpa a pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
-xpb b pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
+xpa a_drain pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
+xpb b_drain pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
 xpc c pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA
+
+* drain level of branches a and b
+* A copy of R2 under each of xpa and xpb puts their drains at VREF, the drain of
+* xpc, over supply and temperature. Equal VSD keeps the three currents in ratio
+* as vdd moves, which would otherwise move VREF by about 10 mV/V.
+xra a_drain a vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 103 kOhm, as R2
+xrb b_drain b vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 103 kOhm, as R2
 
 * amplifier reference
 xpamp iref_amp pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA, PTAT so the pair's gm stays flat
 
 * trim reference, PTAT plus VGS/R
 * xmz2 follows so that the gate voltage of xmz1 sits across xrz
+* With standard-threshold devices the chain of xpzm, xmz2 and xrz does not fit
+* under 1.8 V, zd rails, xmz2 becomes a switch and the current follows vdd.
 xpz1 zd pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA sets the VGS of xmz1
 xmz1 zd zg vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, VGS near 0.6 V falls with temperature
-xmz2 zm zd zg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower
+xmz2 zm zd zg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, low threshold so that zd clears xpz1 at 1.62 V
 xrz zg vss vss sky130_fd_pr__res_high_po w=0.35 l=620 $ 0.6 MOhm gives 1 uA
-xpzm zm zm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS/R current in
-xpzo zs zm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of it to the sum
+xcz zd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF makes zd the dominant pole of the follower loop, which rings without it
+xpzm zm zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS/R current in, low threshold leaves xmz2 its VDS
+xpzo zs zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of it to the sum
 xpz2 zs pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA PTAT to the sum
 xmzs zs zs vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sum, 1 uA
-xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 in 48 gives about 27 nA for eight DAC units, a 0.5 mV step
+xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 75 nA for the eight reference units, so the ends clear 16 mV at slow_cold
 
 * output mirror, low-voltage cascode with n = 1
 xpin nin pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA input

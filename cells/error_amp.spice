@@ -14,22 +14,30 @@ xsw_a gate_a vdd x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 xsw_b gate_b short_n y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw_a
 xsw_s gate_b short x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw_a
 
-* tail mirror
-xmref iref_amp iref_amp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, VDSsat near 0.1 V at 125 C
-xmtail tail iref_amp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref, 2 uA PTAT tail
-xmtail_floor tail sink_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA floor keeps the pair awake when pg is high
+* amplifier current reference, VGS/R
+* Every current of the amplifier mirrors sink_ref, so the second stage keeps its
+* ratio to the tail over supply and temperature and drain_b stays at drain_a.
+* The gate of xmz1 sits across xrref through the follower xmz2. Its drain takes
+* the bank's iref_amp and a resistor share from vdd, which keeps the reference
+* alive while pg is high, and a VGS that moves only with the log of that feed
+* keeps sink_ref from following pg.
+xrfeed vdd iref_amp vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm, about 0.6 uA at 1.8 V
+xmz1 iref_amp zg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 2.6 uA, VGS near 0.6 V
+xmz2 zm iref_amp zg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps iref_amp under 1.3 V at slow_cold
+xrref zg vss vss sky130_fd_pr__res_high_po w=0.35 l=630 $ 0.62 MOhm, 1 uA
+xcref iref_amp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF makes iref_amp the dominant pole of the follower loop
+xpzm zm zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves xmz2 its VDS at 1.62 V
+xpzo sink_ref zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice xpzm, 2 uA
+xmsref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, VDSsat near 0.1 V at 125 C, long so that the sinks barely move with their drains
+xmtail tail sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xmsref, 2 uA tail
 
 * second stage sink
-* Biased from vdd through a resistor, not from pg. A sink that follows pg is a
-* negative conductance on amp_out that beats the Miller-rolled main loop near 1 MHz.
-xrsink vdd sink_ref vss sky130_fd_pr__res_high_po w=0.35 l=660 $ 650 kOhm, 2 uA at 1.8 V
-xmsref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref
-xmsink1 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, works down to pg at 0.15 V
-xmsink2 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1
+xmsink1 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 uA, works down to pg at 0.15 V
+xmsink2 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xmsink1
 
 * first stage load
-xmla drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion, gm a quarter of the pair's
-xmlb drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xmla
+xmla drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG tracks it over supply and temperature
+xmlb drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xmla
 
 * second stage
 * wide devices in weak inversion give 4 uA a gm near 90 uS, which puts the pg pole above the loop's crossover
@@ -45,7 +53,7 @@ xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 a
 * hold-mode load on drain_b
 * While hold is high, drain_b is tied through 1 MOhm to a replica of its own closed-loop
 * level, so the preamplifier settles in under a cycle instead of slewing on the DAC's nanoamperes.
-xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
+xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 uA
 xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG matches
 xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm, preamplifier gain near 30 and 0.4 us
 xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -58,9 +66,9 @@ xsw_hold_p pg hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as
 * trim reference
 * A set bit steers its units into drain_b, which lowers amp_out.
 * An NMOS follower drives the DAC gate line, since the diode alone charges its 6 pF of gates
-* with 27 nA and takes about 100 us to settle after power-up.
+* with about 70 nA and takes tens of microseconds to settle after power-up.
 xmtfol vdd iref_trim trim_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line follower
-xmtsink trim_gate sink_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA for the follower
+xmtsink trim_gate sink_ref vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.5 uA for the follower
 xctref iref_trim vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets the reference loop's crossover below the gate line pole
 
 * trim DAC, typed out by cells/trim_dac.py from here to its end line

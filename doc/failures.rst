@@ -42,3 +42,28 @@ Release of hold restarted the controller
 ----------------------------------------
 
 With the slow preamplifier, amp_out sat at a rail when hold was released, pg stepped by 30 mV and VREF overshot to 1.36 V. The supply detector is referred to VREF, so supply_ok fell and the controller calibrated again. With the preamplifier fixed the release step is small and the power-up calibrates once.
+
+Temperature sweep on the wrong operating point
+----------------------------------------------
+
+The first vref bench held the calibrated code and ran the temperature sweep in the same ngspice run as the calibration transient. The held operating point at 27 C matched the calibration, but the sweep's first point found another solution of the loop with core_ok low and VREF near 1.06 V, and the sweep stayed on it. A fresh run of the same netlist with the code on sources finds the calibrated point at every temperature. The bench now runs the calibration and the sweep as two runs of one netlist with the same mismatch, and fails if VREF at 27 C in the sweep differs from the end of the calibration by more than 1 mV.
+
+Trim span short of 16 mV
+------------------------
+
+The trim bench gave 11.7 mV from mid code to the nearer end at typical and 9.7 mV at slow_cold. Each DAC unit carried 4.9 nA against a pair gm of 26 uS, so a step was 0.375 mV. The output device of the trim reference in the bias block is now 0.84 um wide instead of 0.42 um, and the span is 19 mV or more at every corner.
+
+Trim reference out of its headroom
+----------------------------------
+
+The trim reference in the bias block stacks a PMOS diode, the follower and the VGS/R resistor. With standard-threshold devices that chain needs more than 1.8 V, so zd sat at the rail, the follower acted as a switch and the reference current was set by vdd across the PMOS diode and the resistor. The DAC unit current then moved by tens of percent per volt, which the calibrated code turns into a supply-dependent offset. The follower and the PMOS mirror of the reference are now low-threshold devices, and the reference regulates.
+
+Amplifier offset following supply and temperature
+-------------------------------------------------
+
+DC PSRR was 36.9 dB at typical, and the box tempco 79 ppm/C with most of the curvature above 50 C. Both came from x minus y, the amplifier's own offset, which moved by 1.06 mV/V with vdd and by 2.3 mV from -40 to 125 C. The second-stage sink was set by a resistor from vdd while the tail followed pg, and the first-stage load ran at six times the current density of the second stage, so the second stage's VSG did not track the load's and drain_b moved against drain_a. The amplifier now has its own VGS/R reference for the tail and every sink, fed by iref_amp and a resistor, the load devices run at the second stage's current density, and the sinks are 6 um long. A copy of R2 under branches a and b puts their bank devices at the VSD of branch c. DC PSRR at mid code is now 85 dB at typical, 64 dB at slow_cold and 75 dB at fast_hot (psrr bench, schematic).
+
+Trim reference ringing
+----------------------
+
+Once the trim reference regulated, its follower loop oscillated with zd swinging by 1.6 V, and every whole-circuit transient took ten times as long (176 s of CPU for one offset run against 18 s before). zd and zg had similar small capacitances, so neither pole dominated. A 0.5 pF capacitor on zd, and one on iref_amp in the amplifier's own reference of the same form, settle both loops, and a 40 us power-up of the macro at mid code takes 3 s of CPU again.
