@@ -36,8 +36,8 @@ xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr1_4 r1_3 q2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 
-* R2, 38 unit segments and one half segment
-* R2/R1 of 9.625 puts the box optimum of VREF at 27 C
+* R2, 37 unit segments and one half segment
+* R2/R1 of 9.375 centres the curvature of VREF in the box from -40 to 125 C
 xr2_1 vref r2_1 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
@@ -75,8 +75,7 @@ xr2_34 r2_33 r2_34 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_35 r2_34 r2_35 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_36 r2_35 r2_36 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_37 r2_36 r2_37 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xr2_38 r2_37 r2_38 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xr2_h r2_38 q3 vss sky130_fd_pr__res_high_po w=2.85 l=11.15
+xr2_h r2_37 q3 vss sky130_fd_pr__res_high_po w=2.85 l=11.15
 
 * resistor dummies at both ends of the array
 xrd1 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=22.3

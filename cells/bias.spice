@@ -14,8 +14,8 @@ xpc c pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.5
 * A copy of R2 under each of xpa and xpb puts their drains at VREF, the drain of
 * xpc, over supply and temperature. Equal VSD keeps the three currents in ratio
 * as vdd moves, which would otherwise move VREF by about 10 mV/V.
-xra a_drain a vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 103 kOhm, as R2
-xrb b_drain b vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 103 kOhm, as R2
+xra a_drain a vss sky130_fd_pr__res_high_po w=0.35 l=102 $ 100 kOhm, as R2
+xrb b_drain b vss sky130_fd_pr__res_high_po w=0.35 l=102 $ 100 kOhm, as R2
 
 * amplifier reference
 xpamp iref_amp pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA, PTAT so the pair's gm stays flat

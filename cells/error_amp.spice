@@ -14,26 +14,35 @@ xsw_a gate_a vdd x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 xsw_b gate_b short_n y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw_a
 xsw_s gate_b short x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw_a
 
-* amplifier current reference, VGS/R
-* Every current of the amplifier mirrors sink_ref, so the second stage keeps its
-* ratio to the tail over supply and temperature and drain_b stays at drain_a.
-* The gate of xmz1 sits across xrref through the follower xmz2. Its drain takes
-* the bank's iref_amp and a resistor share from vdd, which keeps the reference
-* alive while pg is high, and a VGS that moves only with the log of that feed
-* keeps sink_ref from following pg.
-xrfeed vdd iref_amp vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm, about 0.6 uA at 1.8 V
-xmz1 iref_amp zg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 2.6 uA, VGS near 0.6 V
-xmz2 zm iref_amp zg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps iref_amp under 1.3 V at slow_cold
+* tail mirror
+* The tail follows the bank's PTAT iref_amp, so the pair's gm and with it the
+* trim step in millivolts stay flat over temperature.
+xmref iref_amp iref_amp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, VDSsat near 0.1 V at 125 C
+xmtail tail iref_amp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref, 2.25 uA tail
+
+* current floor, VGS/R
+* A quarter microampere into xmref keeps the pair working while pg is high and
+* the bank is off. xmz1's gate sits across xrref through the follower xmz2, so
+* the floor barely moves with vdd.
+xrfeed vdd zd vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm
+xmz1 zd zg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, VGS near 0.65 V
+xmz2 zm zd zg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps zd clear of vdd at slow_cold
 xrref zg vss vss sky130_fd_pr__res_high_po w=0.35 l=630 $ 0.62 MOhm, 1 uA
-xcref iref_amp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF makes iref_amp the dominant pole of the follower loop
+xczd zd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF makes zd the dominant pole of the follower loop
 xpzm zm zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves xmz2 its VDS at 1.62 V
-xpzo sink_ref zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice xpzm, 2 uA
-xmsref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, VDSsat near 0.1 V at 125 C, long so that the sinks barely move with their drains
-xmtail tail sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xmsref, 2 uA tail
+xpzo iref_amp zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of xpzm
+
+* sink line, filtered
+* Every sink mirrors iref_amp, so the second stage keeps its ratio to the tail
+* over supply and temperature and drain_b stays at drain_a. A sink that follows
+* pg above 100 kHz is a negative conductance on amp_out that beats the Miller
+* loop, so the line passes iref_amp through a 1.4 us low-pass.
+xrsf iref_amp sink_ref vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm
+xcsf sink_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, with the sink gates a corner near 110 kHz, eight times under the loop's crossover
 
 * second stage sink
-xmsink1 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 uA, works down to pg at 0.15 V
-xmsink2 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xmsink1
+xmsink1 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref, works down to pg at 0.15 V
+xmsink2 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1
 
 * first stage load
 xmla drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG tracks it over supply and temperature
@@ -48,12 +57,12 @@ xm2_2 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.
 xcc drain_b miller sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, crossover near 0.5 MHz
 xrz miller miller_sw vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 59 kOhm puts the zero under the pg pole, 61 to 77 deg over corners
 xsw_miller_n miller_sw hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries amp_out near 1 V at fast_hot
+xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries amp_out near 1 V at fast_hot, standard threshold so that a railed amp_out leaks little into the open plate
 
 * hold-mode load on drain_b
 * While hold is high, drain_b is tied through 1 MOhm to a replica of its own closed-loop
 * level, so the preamplifier settles in under a cycle instead of slewing on the DAC's nanoamperes.
-xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 uA
+xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xmref
 xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG matches
 xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm, preamplifier gain near 30 and 0.4 us
 xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -61,14 +70,14 @@ xsw_rh_n drain_b hold rh_end vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.
 
 * output to pg, opened by hold
 xsw_hold_n pg hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pg from 0.15 V
-xsw_hold_p pg hold amp_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to 1.0 V, where the NMOS alone is a large resistor
+xsw_hold_p pg hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to 1.0 V, where the NMOS alone is a large resistor, standard threshold so that a railed amp_out leaks little into pg at 125 C
 
 * trim reference
 * A set bit steers its units into drain_b, which lowers amp_out.
 * An NMOS follower drives the DAC gate line, since the diode alone charges its 6 pF of gates
 * with about 70 nA and takes tens of microseconds to settle after power-up.
 xmtfol vdd iref_trim trim_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line follower
-xmtsink trim_gate sink_ref vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.5 uA for the follower
+xmtsink trim_gate sink_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xmref for the follower
 xctref iref_trim vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets the reference loop's crossover below the gate line pole
 
 * trim DAC, typed out by cells/trim_dac.py from here to its end line
