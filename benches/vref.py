@@ -95,6 +95,10 @@ junctionref VREF over temperature with the code held
 {common}
 .temp 27
 
+* Go straight to source stepping. Gmin stepping fails at every point of this
+* sweep and triples its time, with the same result.
+.option gminsteps=0
+
 * supply and the levels that the controller left, each through its driver's 100 Ohm
 vsup vdd 0 {{vdd}}
 {sources}

@@ -45,7 +45,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - 7
      - Branch c had only 70 mV above VDSsat at 1.62 V, which gave about 23 dB of PSRR and an 84 ppm/C tempco at 125 C.
      - serious
-     - Bank devices W/L of 10 at 5 uA keep VDSsat near 0.15 V at the VSD of branch c.
+     - Bank devices W/L of 10 at 5 uA keep VDSsat near 0.15 V at the VSD of branch c, and a copy of R2 under branches a and b puts their drains at VREF, so that the three bank devices share one VSD.
      - psrr bench at every corner (psrr)
    * - 8
      - Faults aimed at rows with samples would push CI past 30 minutes.
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - S1
      - Found in simulation: the loop oscillated near 1 MHz because the second-stage sink mirrored from pg is a negative conductance on amp_out.
      - fatal
-     - Sink biased from vdd through its own resistor reference.
+     - The sinks mirror the bank's PTAT line through a 1.4 us low-pass, so they keep their ratio to the tail at DC and no longer follow pg near the crossover.
      - loop bench at every corner (phase_margin)
    * - S2
      - Found in simulation: in hold the first stage slewed on the DAC's nanoamperes and the search ended 24 codes off.
