@@ -66,6 +66,9 @@ set wr_vecnames
 set wr_singlescale
 let vref = v(vref)
 let done = v(done)
-wrdata powerup.data vref done
+foreach bit trim0 trim1 trim2 trim3 trim4 trim5
+  let $bit = v($bit)
+end
+wrdata powerup.data vref done trim0 trim1 trim2 trim3 trim4 trim5
 .endc
 .end

@@ -67,3 +67,18 @@ Trim reference ringing
 ----------------------
 
 Once the trim reference regulated, its follower loop oscillated with zd swinging by 1.6 V, and every whole-circuit transient took ten times as long (176 s of CPU for one offset run against 18 s before). zd and zg had similar small capacitances, so neither pole dominated. A 0.5 pF capacitor on zd, and one on iref_amp in the amplifier's own reference of the same form, settle both loops, and a 40 us power-up of the macro at mid code takes 3 s of CPU again.
+
+Trim correction growing with temperature
+----------------------------------------
+
+With the amplifier's tail on its own VGS/R reference, the pair's gm fell as 1/T, so a code's correction in millivolts grew by about 60% from slow_cold to fast_hot (trim span 19.7 mV at slow_cold, 32.2 mV at fast_hot). A seed with a few millivolts of pair offset, corrected at 27 C, then drifted by up to 1.5 mV at 125 C, and the box tempco over 20 seeds reached 115 ppm/C. The tail is again a mirror of the bank's PTAT iref_amp, which keeps gm and the correction flat (span 21.7 to 22.8 mV over the three corners), and the sinks follow the same line through a low-pass so that their ratio to the tail holds at DC. A 0.25 uA VGS/R floor into the line keeps the pair working while the bank is off.
+
+Sink line settling too slowly
+-----------------------------
+
+The first filtered sink line used 6 um long sinks and a 2 MOhm, 2 pF low-pass. With the gate capacitance of the sinks the line took more than 30 us to settle, start-up from the zero-current state took 32 us at typical, and the power-up settled at 90 us at fast_hot. The sinks are 2 um long again and the low-pass is 1 MOhm with 1 pF, for a corner near 110 kHz. Start-up now takes 8 to 24 us and the power-up settles within 57 us at every corner, with 75 to 80 degrees of phase margin.
+
+Hold leaking into pg at fast_hot
+--------------------------------
+
+At fast_hot the power-up never finished. During the search amp_out sits near vdd, and the pfet_01v8_lvt halves of the hold and Miller transmission gates, with their gates at vdd, leaked tens of nanoamperes from it. pg rose by 90 mV during the search, and the open Miller plate charged to 1.3 V, so that the release of hold threw VREF down to 0.77 V, supply_ok fell and the controller started again, every time. Both PMOS halves are now standard-threshold devices, which at pg near 1 V still conduct with their gate at 0.

@@ -1,0 +1,85 @@
+# junctionref
+
+junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain of about 10, so this calibration, not a fuse trim at test, sets the accuracy of the part.
+
+The analog blocks are hand-written SPICE subcircuits on the kit's devices. The controller is synthesisable SystemVerilog, and in the whole-circuit benches it runs against the transistors through ngspice's d_cosim with a Verilator model.
+
+## Block diagram
+
+```
+                ┌────────────┐  pg   ┌──────────────┐ a, b, c ┌──────────────┐
+  startup ─────►│            ├──────►│ bias         ├────────►│ bgr_core     ├──► vref
+  kick, push,   │ error_amp  │       │ PMOS bank,   │         │ Q1, Q2 (8x), │
+  supply_ok,    │ trim DAC,  │◄──────┤ pg capacitor,├──► ibias1, ibias2     │
+  core_ok       │ switches   │ iref  │ trim ref     │         │ Q3, R1, R2,  │
+                │            │◄─── x, y, input pair ──────────┤ input pair   │
+                └──┬─────────┘       └──────────────┘         └──────────────┘
+           amp_out │   ▲ trim, hold, short
+                   ▼   │
+                ┌────────────┐ cmp   ┌─────────────────┐
+        pg ────►│ comparator ├──────►│ junctionref_cal │◄── clk, supply_ok, core_ok
+                └────────────┘◄──────┤ SAR search      ├──► done, code
+                          strobe     └─────────────────┘
+```
+
+| Block | File | Contents |
+|---|---|---|
+| bgr_core | `cells/bgr_core.spice` | Q1, Q2 (8 units), Q3 and dummies in a 5 x 5 array, R1 and R2 as res_high_po unit segments, the NMOS input pair |
+| error_amp | `cells/error_amp.spice` | first-stage load, second stage, Miller compensation, the trim DAC with its half-step cell, hold and short switches, the amplifier's tail and sink lines |
+| comparator | `cells/comparator.spice` | StrongARM with pfet_01v8_lvt inputs and an SR latch |
+| startup | `cells/startup.spice` | two-sided current sense (kick and push), supply detector, supply_ok and core_ok |
+| bias | `cells/bias.spice` | PMOS bank on pg, pg capacitor, trim reference, bias output mirror |
+| analog top | `cells/junctionref_analog.spice` | the five blocks and the sky130_fd_sc_hd buffers on the controller's lines |
+| controller | `rtl/junctionref_cal.sv` | reset on supply_ok, start on core_ok, 16-cycle wait, hold, short, six trials at code minus one half, done |
+
+## Results
+
+Every figure below comes from the schematic: all analog blocks as kit transistors in ngspice, with the controller through d_cosim where the bench needs it. Nothing has been drawn or extracted yet, and there is no model. The runs named are `signoff sim signoff/junctionref.toml BENCH --corner tt` from the revision that added this table, and the CI run of the same revision, which runs every row at every corner (its figures are in `build/signoff/junctionref/report.json` after `.ci/run`).
+
+| Figure | Specification | Typical corner | Run | Source |
+|---|---|---|---|---|
+| VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2297 V, code 30 | vref bench, tt | schematic |
+| Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 28.9 ppm/C | vref bench, tt | schematic (specification: extracted core) |
+| Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 14.8 to 54.3 ppm/C | vref bench, tt, 20 samples | schematic |
+| VREF over 20 seeds, -40 to 125 C | within 3% of typical | 1.2123 to 1.2451 V | vref bench, tt, 20 samples | schematic |
+| Residual offset after calibration | at most 1 mV | 0.009 to 0.63 mV | offset bench, tt, 20 samples | schematic |
+| Offset before calibration, mid code | none | -5.6 to 3.2 mV | offset bench, tt, 20 samples | schematic |
+| Input pair offset, sigma | at most 4 mV | 2.10 mV | pair bench, tt, 20 samples | schematic |
+| Trim span from mid code, nearer end | at least 16 mV | 21.4 mV | trim bench, tt | schematic |
+| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 52.9 us | powerup bench, tt | schematic |
+| Start-up from zero and from full current | at most 100 us | 11.6 to 22.0 us over the two states | startup bench, tt | schematic |
+| Supply current after calibration | at most 100 uA | 52.3 uA | powerup bench, tt | schematic |
+| Bias output current, each | 4.75 to 5.25 uA | 5.06 uA | powerup bench, tt | schematic |
+| DC PSRR at mid code | at least 40 dB | 60.7 dB | psrr bench, tt | schematic |
+| Loop phase margin, 10 pF on VREF | at least 50 deg | 77.7 deg | loop bench, tt | schematic |
+| Controller bench | no failure, 64 cases or more | 0 failures in 205 cases | logic bench | RTL |
+
+What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp is recorded in `runs/ramp_1ms.txt`. Design failures met on the way are in `doc/failures.rst`, and the review of the plan with the tests that now cover each finding is in `doc/design_review.rst`.
+
+![Power-up at typical](doc/powerup_tt.png)
+
+## Setup and use
+
+You need ngspice with d_cosim and vlnggen, Verilator, Icarus Verilog, make, a C++ compiler, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT` (with `PDK=sky130A`), and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off.
+
+Run the main job, the power-up transient of the whole circuit at typical on the embedded default, with:
+
+    python3 -m pip install numpy scipy pytest matplotlib && make run
+
+It builds the controller's Verilator library, runs the powerup bench through `signoff sim`, prints VREF, the code and the settle time, and writes `build/run/powerup.png`.
+
+Pass the tests with:
+
+    make cosim && python3 -m pytest && signoff run signoff/junctionref.toml
+
+This is what `.ci/run` runs, after it installs what it needs. `.ci/run` also prints `signoff/pending` and its own wall time.
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make cosim` | builds `build/cosim/junctionref_cal_cosim.so` with `ngspice vlnggen` |
+| `make cosim-smoke` | runs the controller alone against a comparator stand-in in ngspice |
+| `make logic` | runs the controller's self-checking bench and the Icarus reset test |
+| `make ramp-1ms` | runs the whole circuit from a 1 ms supply ramp at typical and writes `runs/ramp_1ms.txt` |
+| `make test` | runs pytest on the measurements and tools |
