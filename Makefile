@@ -60,8 +60,9 @@ test:
 # the configuration in build/ and CI never runs it.
 ramp-1ms: cosim
 	mkdir -p $(BUILD)
-	printf 'include = "%s"\n\n[[bench]]\nname = "ramp_1ms"\ndeck = "benches/ramp_1ms.sp"\n' \
-		$(CONFIG) > $(RAMP).toml
+	printf 'include = "%s"\n\n[[bench]]\nname = "ramp_1ms"\ndeck = "benches/ramp_1ms.sp"\npost = "%s"\n' \
+		$(CONFIG) 'python3 -m measure.powerup $$SIGNOFF_DIR/ramp_1ms.data --start 0 --vdd $$SIGNOFF_VDD' \
+		> $(RAMP).toml
 	$(PYTHON) tools/record_ramp.py --config $(RAMP).toml --build $(RAMP) \
 		--output runs/ramp_1ms.txt --vdd $(TYPICAL_VDD) \
 		--make-command "make ramp-1ms CONFIG=$(CONFIG)"
