@@ -34,25 +34,25 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 ## Results
 
-Every figure below comes from the schematic: all analog blocks as kit transistors in ngspice, with the controller through d_cosim where the bench needs it. Nothing has been drawn or extracted yet, and there is no model. The runs named are `signoff sim signoff/junctionref.toml BENCH --corner tt` from the revision that added this table, and the CI run of the same revision, which runs every row at every corner (its figures are in `build/signoff/junctionref/report.json` after `.ci/run`).
+Every figure below comes from the schematic: all analog blocks as kit transistors in ngspice, with the controller through d_cosim where the bench needs it. Nothing has been drawn or extracted yet, and there is no model. The typical column comes from `signoff sim signoff/junctionref.toml BENCH --corner tt` on revision c303440's cells. The worst-case column comes from the CI run of revision c303440 (`.ci/run` on a clean clone, `signoff run` whole, verdict SIGNOFF OPEN with only the unbuilt model and flow rows open), over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples.
 
-| Figure | Specification | Typical corner | Run | Source |
+| Figure | Specification | Typical corner | Worst over the corners | Source |
 |---|---|---|---|---|
-| VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2297 V, code 30 | vref bench, tt | schematic |
-| Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 28.9 ppm/C | vref bench, tt | schematic (specification: extracted core) |
-| Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 14.8 to 54.3 ppm/C | vref bench, tt, 20 samples | schematic |
-| VREF over 20 seeds, -40 to 125 C | within 3% of typical | 1.2123 to 1.2451 V | vref bench, tt, 20 samples | schematic |
-| Residual offset after calibration | at most 1 mV | 0.009 to 0.63 mV | offset bench, tt, 20 samples | schematic |
-| Offset before calibration, mid code | none | -5.6 to 3.2 mV | offset bench, tt, 20 samples | schematic |
-| Input pair offset, sigma | at most 4 mV | 2.10 mV | pair bench, tt, 20 samples | schematic |
-| Trim span from mid code, nearer end | at least 16 mV | 21.4 mV | trim bench, tt | schematic |
-| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 52.9 us | powerup bench, tt | schematic |
-| Start-up from zero and from full current | at most 100 us | 11.6 to 22.0 us over the two states | startup bench, tt | schematic |
-| Supply current after calibration | at most 100 uA | 52.3 uA | powerup bench, tt | schematic |
-| Bias output current, each | 4.75 to 5.25 uA | 5.06 uA | powerup bench, tt | schematic |
-| DC PSRR at mid code | at least 40 dB | 60.7 dB | psrr bench, tt | schematic |
-| Loop phase margin, 10 pF on VREF | at least 50 deg | 77.7 deg | loop bench, tt | schematic |
-| Controller bench | no failure, 64 cases or more | 0 failures in 205 cases | logic bench | RTL |
+| VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2297 V, code 30 | typical only | schematic |
+| VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2123 to 1.2451 V (tt) | 1.2123 to 1.2466 V, 1.4% from typical | schematic |
+| Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 28.9 ppm/C | 28.9 ppm/C (tt) | schematic (specification: extracted core) |
+| Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 14.8 to 54.3 ppm/C | typical only | schematic |
+| Residual offset after calibration | at most 1 mV | 0.009 to 0.63 mV | 0.79 mV (slow_cold, 60 runs) | schematic |
+| Offset before calibration, mid code | none | -5.6 to 3.2 mV | -5.8 to 3.3 mV | schematic |
+| Input pair offset, sigma of 20 seeds | at most 4 mV | 2.10 mV | typical only | schematic |
+| Trim span from mid code, nearer end | at least 16 mV | 21.4 mV | 21.4 mV (tt) | schematic |
+| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 52.9 us | 57.0 us (slow_cold) | schematic |
+| Start-up from zero and from full current | at most 100 us | 11.6 to 22.0 us | 23.8 us (slow_cold) | schematic |
+| Supply current after calibration | at most 100 uA | 52.3 uA | typical only | schematic |
+| Bias output current, each | 4.75 to 5.25 uA | 5.06 uA | typical only | schematic |
+| DC PSRR at mid code | at least 40 dB | 60.7 dB | 55.3 dB (slow_cold) | schematic |
+| Loop phase margin, 10 pF on VREF | at least 50 deg | 77.7 deg | 75.3 deg (fast_hot) | schematic |
+| Controller bench | no failure, 64 cases or more | 0 failures in 205 cases | one run | RTL |
 
 What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp is recorded in `runs/ramp_1ms.txt`. Design failures met on the way are in `doc/failures.rst`, and the review of the plan with the tests that now cover each finding is in `doc/design_review.rst`.
 
