@@ -56,12 +56,13 @@ test:
 	$(PYTHON) -m pytest
 
 # Write runs/ramp_1ms.txt even when a run fails, then fail
-# The 1 ms ramp is a recorded run, not a row, so its bench is added to a copy of
-# the configuration in build/ and CI never runs it.
+# The 1 ms ramp is a recorded run, not a row, so its deck, made from the
+# power-up deck, and its bench go into build/ and CI never runs them.
 ramp-1ms: cosim
 	mkdir -p $(BUILD)
-	printf 'include = "%s"\n\n[[bench]]\nname = "ramp_1ms"\ndeck = "benches/ramp_1ms.sp"\npost = "%s"\n' \
-		$(CONFIG) 'python3 -m measure.powerup $$SIGNOFF_DIR/ramp_1ms.data --start 0 --vdd $$SIGNOFF_VDD' \
+	$(PYTHON) tools/ramp_deck.py benches/powerup.sp $(RAMP).sp
+	printf 'include = "%s"\n\n[[bench]]\nname = "ramp_1ms"\ndeck = "%s"\npost = "%s"\n' \
+		$(CONFIG) $(RAMP).sp 'python3 -m measure.powerup $$SIGNOFF_DIR/ramp_1ms.data --start 0 --vdd $$SIGNOFF_VDD' \
 		> $(RAMP).toml
 	$(PYTHON) tools/record_ramp.py --config $(RAMP).toml --build $(RAMP) \
 		--output runs/ramp_1ms.txt --vdd $(TYPICAL_VDD) \

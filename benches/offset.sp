@@ -21,7 +21,7 @@ cl vref 0 10p
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.save v(vdd) v(vref) v(done) v(hold) v(short) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(vdd) v(vref) v(done) v(hold) v(short) v(strobe) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.x) v(xdut.y) v(xdut.amp_out) v(xdut.pg)
 .control
 
@@ -69,6 +69,12 @@ end
 echo "code = $&code"
 let vref_end = v(vref)[length(v(vref))-1]
 echo "vref_end = $&vref_end"
+
+* levels of the controller's lines at the end
+foreach line trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe
+  let level = v($line)[length(v($line))-1]
+  echo "level_$line = $&level"
+end
 rusage time
 .endc
 .end

@@ -66,9 +66,10 @@ set wr_vecnames
 set wr_singlescale
 let vref = v(vref)
 let done = v(done)
+let supply = v(vdd)
 foreach bit trim0 trim1 trim2 trim3 trim4 trim5
   let $bit = v($bit)
 end
-wrdata powerup.data vref done trim0 trim1 trim2 trim3 trim4 trim5
+wrdata powerup.data vref done supply trim0 trim1 trim2 trim3 trim4 trim5
 .endc
 .end

@@ -19,9 +19,9 @@ xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 .save v(vdd) v(vref) v(supply_ok) v(core_ok) v(xdut.pg)
 .control
 
-* Check the operating point. A core that did not start has core_ok low and
-* VREF near 0, and its supply gain would mean nothing. VREF at mid code is
-* not yet calibrated, so its window is not applied here.
+* Check the operating point. A core that did not start, or one in another
+* state, has core_ok low or VREF out of its window, and its supply gain would
+* mean nothing.
 op
 let vref_op = v(vref)
 let pg_op = v(xdut.pg)
@@ -30,11 +30,15 @@ let half = v(vdd) / 2
 echo "vref_op_v = $&vref_op"
 echo "pg_op_v = $&pg_op"
 if core_ok_op < half
-  echo "error: core_ok is low at the operating point, so the core did not start"
+  echo "error: core_ok is low at the operating point"
   quit 1
 end
-if vref_op < 1.0
-  echo "error: VREF is $&vref_op V at the operating point, so the core did not start"
+if vref_op < 1.14
+  echo "error: VREF is $&vref_op V at the operating point, below its window"
+  quit 1
+end
+if vref_op > 1.26
+  echo "error: VREF is $&vref_op V at the operating point, above its window"
   quit 1
 end
 

@@ -21,78 +21,27 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
 # calibration means that the sweep found another operating point
 HELD_TOLERANCE = 1e-3
 
-COMMON = """\
+INCLUDES = """\
 .include "{header}"
 .include "{netlist}"
 {blocks}.include "{buffers}"
 .include "{root}/cells/junctionref_analog.spice"
-
-* loads
-cl vref 0 10p
-xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """
 
-CALIBRATION = """\
-junctionref calibration at 27 C
-{common}.include "controller.spice"
-
-* calibration at 27 C whatever the corner's temperature
-.temp 27
-
-* supply, up in 100 ns
-vsup vdd 0 pwl(0 0 100n {{vdd}})
-
-* 1 MHz clock through 1 kOhm with 5 ns edges
-vclock clock_source 0 pulse(0 {{vdd}} 0.5u 5n 5n 495n 1u)
-rclock clock_source clk 1k
-cclock clk 0 5f
-
-* macro and controller
-xdut vdd 0 vref ib1 ib2 trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe
-+ supply_ok core_ok cmp junctionref_analog
-xcal vdd 0 clk supply_ok core_ok cmp trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe done
-+ controller
-
-.save v(vdd) v(vref) v(done) v(xdut.x) v(xdut.y) {saved}
-.control
-
-* Calibrate, stopping 5 us after done. The run first halts at done and then
-* at the time computed from it, because a stop condition needs a number.
-stop when v(done) > 0.9
-tran 20n 200u
-let done_time = time[length(time)-1]
-if done_time > 199u
-  echo "error: done never rose in 200 us"
-  quit 1
-end
-let end_time = done_time + 5u
-delete all
-stop when time > $&end_time
-resume
-delete all
-rusage time
-
-* report the calibrated state
-let xy = v(xdut.x) - v(xdut.y)
-let window_start = end_time - 1u
-meas tran xy_calibrated avg xy from=$&window_start to=$&end_time
-let vref_calibrated = v(vref)[length(v(vref))-1]
-echo "vref_calibrated = $&vref_calibrated"
-foreach line {lines}
-  let level = v($line)[length(v($line))-1]
-  echo "level_$line = $&level"
-end
-.endc
-.end
-"""
+# The calibration is the offset bench's deck, held at 27 C. Each edit must
+# match that deck exactly once, so that a change there fails here loudly.
+CALIBRATION_EDITS = [
+    (".include $ROOT/cells/junctionref_analog.spice\n", "{includes}"),
+    (".include $ROOT/benches/controller.spice\n",
+     '.include "controller.spice"\n\n* calibration at 27 C whatever the corner\'s temperature\n.temp 27\n'),
+]
 
 # The sweep is a fresh deck with the lines on sources. A DC sweep that follows
 # the transient in the same run can land on another operating point of the
 # loop, with core_ok low, while a fresh one finds the calibrated point.
 SWEEP = """\
 junctionref VREF over temperature with the code held
-{common}
+{includes}
 .temp 27
 
 * Go straight to source stepping. Gmin stepping fails at every point of this
@@ -105,6 +54,11 @@ vsup vdd 0 {{vdd}}
 * macro
 xdut vdd 0 vref ib1 ib2 trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe
 + supply_ok core_ok cmp junctionref_analog
+
+* loads, as in the calibration
+cl vref 0 10p
+xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set wr_vecnames
@@ -154,8 +108,8 @@ def buffer_library():
     return path
 
 
-def common_part():
-    return COMMON.format(
+def includes():
+    return INCLUDES.format(
         header=environment("SIGNOFF_HEADER"),
         netlist=environment("SIGNOFF_NETLIST"),
         root=ROOT,
@@ -192,11 +146,11 @@ def calibrate(folder):
     """Run the calibration and return its log and the level of each line."""
     controller = (ROOT / "benches" / "controller.spice").read_text()
     (folder / "controller.spice").write_text(controller.replace("$ROOT", str(ROOT)))
-    deck = CALIBRATION.format(
-        common=common_part(),
-        saved=" ".join(f"v({line})" for line in LINES),
-        lines=" ".join(LINES),
-    )
+    deck = (ROOT / "benches" / "offset.sp").read_text()
+    for old, new in CALIBRATION_EDITS:
+        if deck.count(old) != 1:
+            fail(f"benches/offset.sp holds '{old.strip()}' {deck.count(old)} times, expected once")
+        deck = deck.replace(old, new.format(includes=includes()))
     text = simulate(folder, "calibration.sp", deck)
 
     # Take each line to a rail, refusing one that had not settled
@@ -216,7 +170,7 @@ def sweep(folder, levels):
         f"rkeep_{line} {line}_keep {line} 100\n" for line in LINES
     )
     deck = SWEEP.format(
-        common=common_part(),
+        includes=includes(),
         sources=sources,
         level_lets="\n".join(f"let {line}_level = v({line})" for line in LINES),
         level_names=" ".join(f"{line}_level" for line in LINES),
@@ -247,9 +201,9 @@ def check_sweep(folder, calibration, swept):
             fail(f"{signal} is low at {low[0]:g} C in the sweep, so the core is not at its operating point")
 
     # Compare the held point at 27 C with the end of the calibration
-    vref_calibrated = value(calibration, "vref_calibrated")
+    vref_calibrated = value(calibration, "vref_end")
     vref_held = value(swept, "vref_held")
-    xy_calibrated = value(calibration, "xy_calibrated")
+    xy_calibrated = value(calibration, "xy_after")
     xy_held = value(swept, "xy_held")
     print(f"{PROGRAM}: VREF {vref_calibrated:.6f} V after calibration, {vref_held:.6f} V held")
     print(f"{PROGRAM}: x - y {xy_calibrated * 1e3:.4f} mV after calibration, {xy_held * 1e3:.4f} mV held",

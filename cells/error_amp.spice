@@ -3,10 +3,10 @@
 + trim0 trim1 trim2 trim3 trim4 trim5 hold short
 
 * control inverters
-xhold_n_p hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_n_n hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshort_n_p short_n short vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshort_n_n short_n short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_n_p hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xhold_n_n hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xshort_n_p short_n short vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xshort_n_n short_n short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 
 * input switches
 * gate_a keeps an always-on copy of the switch so that both inputs see the same charge and resistance
@@ -24,7 +24,7 @@ xmtail tail iref_amp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=
 * A quarter microampere into xmref keeps the pair working while pg is high and
 * the bank is off. xmz1's gate sits across xrref through the follower xmz2, so
 * the floor barely moves with vdd.
-xrfeed vdd zd vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm
+xrfeed vdd zd vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm from vdd, so the floor starts with the supply
 xmz1 zd zg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, VGS near 0.65 V
 xmz2 zm zd zg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps zd clear of vdd at slow_cold
 xrref zg vss vss sky130_fd_pr__res_high_po w=0.35 l=630 $ 0.62 MOhm, 1 uA
@@ -49,14 +49,14 @@ xmla drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74
 xmlb drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xmla
 
 * second stage
-* wide devices in weak inversion give 4 uA a gm near 90 uS, which puts the pg pole above the loop's crossover
+* wide devices in weak inversion give 4.5 uA a gm near 100 uS, which puts the pg pole above the loop's crossover
 xm2_1 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the stage
 xm2_2 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the stage
 
 * Miller compensation, opened by hold
-xcc drain_b miller sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, crossover near 0.5 MHz
-xrz miller miller_sw vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 59 kOhm puts the zero under the pg pole, 61 to 77 deg over corners
-xsw_miller_n miller_sw hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc drain_b miller sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, crossover near 1 MHz
+xrz miller miller_sw vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 59 kOhm puts the zero under the pg pole, 75 to 80 deg over corners
+xsw_miller_n miller_sw hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, carries amp_out while pg is low
 xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries amp_out near 1 V at fast_hot, standard threshold so that a railed amp_out leaks little into the open plate
 
 * hold-mode load on drain_b
@@ -64,9 +64,9 @@ xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.
 * level, so the preamplifier settles in under a cycle instead of slewing on the DAC's nanoamperes.
 xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xmref
 xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG matches
-xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm, preamplifier gain near 30 and 0.4 us
-xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsw_rh_n drain_b hold rh_end vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm sets the preamplifier's gain and its settling in hold
+xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, carries only the microamperes of the 1 MOhm tie
+xsw_rh_n drain_b hold rh_end vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsw_rh_p
 
 * output to pg, opened by hold
 xsw_hold_n pg hold_n amp_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pg from 0.15 V
@@ -83,119 +83,119 @@ xctref iref_trim vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets the refere
 * trim DAC, typed out by cells/trim_dac.py from here to its end line
 
 * reference, eight units
-xmtref_1 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref_2 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref_3 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref_4 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref_5 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref_6 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref_7 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref_8 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtref_1 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmtref_2 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmtref_3 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmtref_4 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmtref_5 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmtref_6 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmtref_7 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmtref_8 iref_trim trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
 
 * bit 0, 1 unit
-xmt0_1 t0 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv0_p trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv0_n trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst0_a drain_a trim0 t0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst0_b drain_b trim0_n t0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt0_1 t0 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xinv0_p trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinv0_n trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xst0_a drain_a trim0 t0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
+xst0_b drain_b trim0_n t0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
 
 * bit 1, 2 units
-xmt1_1 t1 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1_2 t1 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1_p trim1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv1_n trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst1_a drain_a trim1 t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst1_b drain_b trim1_n t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt1_1 t1 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt1_2 t1 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xinv1_p trim1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinv1_n trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xst1_a drain_a trim1 t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
+xst1_b drain_b trim1_n t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
 
 * bit 2, 4 units
-xmt2_1 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2_2 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2_3 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2_4 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv2_p trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv2_n trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst2_a drain_a trim2 t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst2_b drain_b trim2_n t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt2_1 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt2_2 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt2_3 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt2_4 t2 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xinv2_p trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinv2_n trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xst2_a drain_a trim2 t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
+xst2_b drain_b trim2_n t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
 
 * bit 3, 8 units
-xmt3_1 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3_2 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3_3 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3_4 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3_5 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3_6 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3_7 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3_8 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv3_p trim3_n trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv3_n trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst3_a drain_a trim3 t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst3_b drain_b trim3_n t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt3_1 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt3_2 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt3_3 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt3_4 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt3_5 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt3_6 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt3_7 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt3_8 t3 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xinv3_p trim3_n trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinv3_n trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xst3_a drain_a trim3 t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
+xst3_b drain_b trim3_n t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
 
 * bit 4, 16 units
-xmt4_1 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_2 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_3 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_4 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_5 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_6 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_7 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_8 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_9 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_10 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_11 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_12 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_13 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_14 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_15 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4_16 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv4_p trim4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv4_n trim4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst4_a drain_a trim4 t4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst4_b drain_b trim4_n t4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt4_1 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_2 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_3 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_4 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_5 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_6 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_7 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_8 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_9 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_10 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_11 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_12 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_13 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_14 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_15 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt4_16 t4 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xinv4_p trim4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinv4_n trim4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xst4_a drain_a trim4 t4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
+xst4_b drain_b trim4_n t4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
 
 * bit 5, 32 units
-xmt5_1 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_2 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_3 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_4 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_5 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_6 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_7 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_8 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_9 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_10 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_11 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_12 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_13 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_14 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_15 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_16 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_17 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_18 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_19 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_20 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_21 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_22 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_23 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_24 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_25 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_26 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_27 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_28 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_29 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_30 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_31 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt5_32 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv5_p trim5_n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv5_n trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst5_a drain_a trim5 t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst5_b drain_b trim5_n t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt5_1 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_2 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_3 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_4 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_5 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_6 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_7 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_8 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_9 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_10 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_11 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_12 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_13 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_14 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_15 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_16 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_17 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_18 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_19 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_20 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_21 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_22 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_23 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_24 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_25 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_26 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_27 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_28 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_29 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_30 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_31 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmt5_32 t5 trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xinv5_p trim5_n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinv5_n trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xst5_a drain_a trim5 t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
+xst5_b drain_b trim5_n t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
 
 * half step, two units in series, to drain_a while hold is high
-xmth_1 th_mid trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmth_2 th trim_gate th_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsth_a drain_a hold_n th vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsth_b drain_b hold th vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmth_1 th_mid trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xmth_2 th trim_gate th_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 um2 for matching and deep saturation at about 9 nA
+xsth_a drain_a hold_n th vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
+xsth_b drain_b hold th vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, fully on with its gate at 0 and its source near 1.2 V
 * end of trim DAC
 
 * wire estimates

@@ -61,12 +61,12 @@ The trim reference in the bias block stacks a PMOS diode, the follower and the V
 Amplifier offset following supply and temperature
 -------------------------------------------------
 
-DC PSRR was 36.9 dB at typical, and the box tempco 79 ppm/C with most of the curvature above 50 C. Both came from x minus y, the amplifier's own offset, which moved by 1.06 mV/V with vdd and by 2.3 mV from -40 to 125 C. The second-stage sink was set by a resistor from vdd while the tail followed pg, and the first-stage load ran at six times the current density of the second stage, so the second stage's VSG did not track the load's and drain_b moved against drain_a. The amplifier now has its own VGS/R reference for the tail and every sink, fed by iref_amp and a resistor, the load devices run at the second stage's current density, and the sinks are 6 um long. A copy of R2 under branches a and b puts their bank devices at the VSD of branch c. DC PSRR at mid code is now 85 dB at typical, 64 dB at slow_cold and 75 dB at fast_hot (psrr bench, schematic).
+DC PSRR was 36.9 dB at typical, and the box tempco 79 ppm/C with most of the curvature above 50 C. Both came from x minus y, the amplifier's own offset, which moved by 1.06 mV/V with vdd and by 2.3 mV from -40 to 125 C. The second-stage sink was set by a resistor from vdd while the tail followed pg, and the first-stage load ran at six times the current density of the second stage, so the second stage's VSG did not track the load's and drain_b moved against drain_a. The load devices now run at the second stage's current density, and a copy of R2 under branches a and b puts their bank devices at the VSD of branch c. A first fix gave the amplifier its own VGS/R reference for the tail and every sink, with 6 um long sinks, and the psrr bench gave 85 dB at typical, 64 dB at slow_cold and 75 dB at fast_hot at mid code (schematic, that revision). That reference made the trim step grow with temperature and the sink line settle slowly, as the next entries describe, so the tail and sinks now follow the bank's PTAT line. The psrr bench now gives 60.7 dB at typical and 55.3 dB at slow_cold, the worst corner (CI run of revision c303440, schematic).
 
 Trim reference ringing
 ----------------------
 
-Once the trim reference regulated, its follower loop oscillated with zd swinging by 1.6 V, and every whole-circuit transient took ten times as long (176 s of CPU for one offset run against 18 s before). zd and zg had similar small capacitances, so neither pole dominated. A 0.5 pF capacitor on zd, and one on iref_amp in the amplifier's own reference of the same form, settle both loops, and a 40 us power-up of the macro at mid code takes 3 s of CPU again.
+Once the trim reference regulated, its follower loop oscillated with zd swinging by 1.6 V, and every whole-circuit transient took ten times as long (176 s of CPU for one offset run against 18 s before). zd and zg had similar small capacitances, so neither pole dominated. A 0.5 pF capacitor on zd, and one on zd of the amplifier's current floor, which has the same form, settle both loops, and a 40 us power-up of the macro at mid code takes 3 s of CPU again.
 
 Trim correction growing with temperature
 ----------------------------------------

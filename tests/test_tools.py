@@ -182,3 +182,31 @@ def test_record_needs_the_same_cells(tmp_path, run_copy):
     assert record_ramp.same_cells(runs) == []
     (tmp_path / "spec" / "powerup" / "tt" / "cells.spice").unlink()
     assert "no such file" in record_ramp.same_cells(runs)[0]
+
+
+# Ramp deck from the power-up deck
+
+import ramp_deck  # noqa: E402
+
+
+def test_ramp_deck_converts_the_powerup_deck():
+    powerup = (REPOSITORY / "benches" / "powerup.sp").read_text()
+    ramp = ramp_deck.convert(powerup)
+    assert "vsup vdd 0 pwl(0 0 1m {vdd})" in ramp
+    assert "tran 20n 1.2m" in ramp
+    assert ramp.count("from=1.19m to=1.2m") == 3
+    assert "wrdata ramp_1ms.data" in ramp
+    assert "1u {vdd}" not in ramp and "150u" not in ramp
+
+
+def test_ramp_deck_fails_on_a_changed_powerup_deck(tmp_path):
+    powerup = (REPOSITORY / "benches" / "powerup.sp").read_text()
+    with pytest.raises(ramp_deck.DeckError, match="tran 20n 150u"):
+        ramp_deck.convert(powerup.replace("tran 20n 150u", "tran 20n 200u"))
+    with pytest.raises(ramp_deck.DeckError, match="occurs 4 times"):
+        ramp_deck.convert(powerup + "* from=140u to=150u\n")
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_bytes(b"\xff\xfe not a deck")
+    assert ramp_deck.main([str(garbled), str(tmp_path / "out.sp")]) == 1
+    assert ramp_deck.main([str(tmp_path / "missing.sp"), str(tmp_path / "out.sp")]) == 1
+    assert not (tmp_path / "out.sp").exists()

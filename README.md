@@ -1,6 +1,6 @@
 # junctionref
 
-junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain of about 10, so this calibration, not a fuse trim at test, sets the accuracy of the part.
+junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain, 1 + R2/R1 or about 10.4 with the resistor segments of the core, so this calibration, not a fuse trim at test, sets the accuracy of the part.
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices. The controller is synthesisable SystemVerilog, and in the whole-circuit benches it runs against the transistors through ngspice's d_cosim with a Verilator model.
 
@@ -34,7 +34,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 ## Results
 
-Every figure below comes from the schematic: all analog blocks as kit transistors in ngspice, with the controller through d_cosim where the bench needs it. Nothing has been drawn or extracted yet, and there is no model. The typical column comes from `signoff sim signoff/junctionref.toml BENCH --corner tt` on revision c303440's cells. The worst-case column comes from the CI run of revision c303440 (`.ci/run` on a clean clone, `signoff run` whole, verdict SIGNOFF OPEN with only the unbuilt model and flow rows open), over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples.
+Every figure below comes from the schematic: all analog blocks as kit transistors in ngspice, with the controller through d_cosim where the bench needs it. Nothing has been drawn or extracted yet, and there is no model. The typical column comes from `signoff sim signoff/junctionref.toml BENCH --corner tt` on the cells of revision c303440, which later revisions change only in their comments. The worst-case column comes from the CI run of revision c303440 (`.ci/run` on a clean clone, `signoff run` whole, verdict SIGNOFF OPEN with only the unbuilt model and flow rows open), over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples.
 
 | Figure | Specification | Typical corner | Worst over the corners | Source |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from the schematic: all analog blocks as kit transistor
 | Bias output current, each | 4.75 to 5.25 uA | 5.06 uA | typical only | schematic |
 | DC PSRR at mid code | at least 40 dB | 60.7 dB | 55.3 dB (slow_cold) | schematic |
 | Loop phase margin, 10 pF on VREF | at least 50 deg | 77.7 deg | 75.3 deg (fast_hot) | schematic |
-| Controller bench | no failure, 64 cases or more | 0 failures in 205 cases | one run | RTL |
+| Controller bench | no failure, 64 cases or more | 0 failures in 205 cases | one run, no corners | model (the RTL around a behavioural amplifier and comparator) |
 
 What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp is recorded in `runs/ramp_1ms.txt`. Design failures met on the way are in `doc/failures.rst`, and the review of the plan with the tests that now cover each finding is in `doc/design_review.rst`.
 
