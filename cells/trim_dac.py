@@ -6,18 +6,21 @@ import sys
 
 BEGIN = "* trim DAC, typed out by cells/trim_dac.py from here to its end line\n"
 END = "* end of trim DAC\n"
-UNIT = ("sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-        " $ unit, 10 um2 for matching and deep saturation at about 9 nA")
-SWITCH = ("sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
-          " $ low threshold, fully on with its gate at 0 and its source near 1.2 V")
-INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter"
-INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter"
+UNIT = "sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+SWITCH = "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+SIZES = """\
+* Every unit is 1 um by 10 um, 10 um2 for matching and deep saturation at about 9 nA.
+* The steering switches are low-threshold 0.42/0.5 devices, fully on with their
+* gate at 0 and their source near 1.2 V. The bit inverters are minimum size.
+"""
 BITS = 6
 REFERENCE_UNITS = 8
 
 
 def section():
-    lines = [BEGIN]
+    lines = [BEGIN, SIZES]
 
     # Reference diode units
     lines.append("\n* reference, eight units\n")
