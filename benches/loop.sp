@@ -25,10 +25,33 @@ cl vref 0 {cload}
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.save v(pg) v(pg_amp) i(vinj) v(vref)
+.save v(pg) v(pg_amp) i(vinj) v(vref) v(cok) v(vdd)
 .control
+
+* Check the operating point. A core that did not start, or one in another
+* state, has core_ok low or VREF out of its window, and its loop gain would
+* mean nothing.
 op
-print v(vref) v(pg)
+let vref_op = v(vref)
+let pg_op = v(pg)
+let core_ok_op = v(cok)
+let half = v(vdd) / 2
+echo "vref_op_v = $&vref_op"
+echo "pg_op_v = $&pg_op"
+if core_ok_op < half
+  echo "error: core_ok is low at the operating point"
+  quit 1
+end
+if vref_op < 1.14
+  echo "error: VREF is $&vref_op V at the operating point, below its window"
+  quit 1
+end
+if vref_op > 1.26
+  echo "error: VREF is $&vref_op V at the operating point, above its window"
+  quit 1
+end
+
+* Inject at the forward side, then at the return side
 ac dec 20 10 100meg
 let vf = v(pg)
 let vr = v(pg_amp)
