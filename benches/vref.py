@@ -34,6 +34,7 @@ CALIBRATION_EDITS = [
     (".include $ROOT/cells/junctionref_analog.spice\n", "{includes}"),
     (".include $ROOT/benches/controller.spice\n",
      '.include "controller.spice"\n\n* calibration at 27 C whatever the corner\'s temperature\n.temp 27\n'),
+    (".control\n", ".control\nset num_threads=1\n"),
 ]
 
 # The sweep is a fresh deck with the lines on sources. A DC sweep that follows
@@ -61,6 +62,7 @@ xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

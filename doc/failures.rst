@@ -1,37 +1,37 @@
 Design failures
 ===============
 
-Each entry gives what was seen in simulation, its cause and the fix that is now in the cells. The runs are schematic runs at the typical corner unless a corner is named.
+Each entry gives a failure that was seen in simulation, its cause and its fix. Where a later change replaced the fix, the entry says what the cells hold now, so you can read each entry against the netlists. The runs are schematic runs at the typical corner unless a corner is named. If you change a block, read its entries first, since most of these failures come back when the reason for a size is lost.
 
 DAC steering switches cut off
 -----------------------------
 
-The first DAC steered its units with NMOS switches. The drains of the first stage sit one PMOS VSG below vdd (about 1.2 V at typical), and with its source there an NMOS with its gate at vdd is cut off by its body effect, so the DAC added no current. The switches are now pfet_01v8_lvt, which are fully on with their gate at ground.
+The first DAC steered its units with NMOS switches. The drains of the first stage sit one PMOS VSG below vdd (about 1.2 V at typical), and with its source there an NMOS with its gate at vdd is cut off by its body effect, so the DAC added no current. The steering switches are pfet_01v8_lvt devices, which are fully on with their gate at ground.
 
 Core loop oscillation near 1 MHz
 --------------------------------
 
-With a Middlebrook probe at pg the loop showed a phase of -190 degrees at its 1 MHz crossover, and the power-up transient oscillated with pg between 0.58 and 0.84 V. Raising the Miller capacitor or lowering the pg capacitor did not help. The second-stage sink was mirrored from a bank device on pg, so a rise of pg lowered the sink current and pushed amp_out further up. That is a negative conductance on amp_out of about three times the bank device's gm, and above 100 kHz, where the Miller capacitor rolls off the main loop, it wins. The sink is now biased from vdd through a 650 kOhm resistor, and the loop bench gives 69 to 73 degrees over the three corners.
+With a Middlebrook probe at pg the loop showed a phase of -190 degrees at its 1 MHz crossover, and the power-up transient oscillated with pg between 0.58 and 0.84 V. Raising the Miller capacitor or lowering the pg capacitor did not help. The second-stage sink was mirrored from a bank device on pg, so a rise of pg lowered the sink current and pushed amp_out further up. That is a negative conductance on amp_out of about three times the bank device's gm, and above 100 kHz, where the Miller capacitor rolls off the main loop, it wins. The first fix biased the sink from vdd through a 650 kOhm resistor, which gave 69 to 73 degrees over the three corners but moved the amplifier's offset with vdd (see "Amplifier offset following supply and temperature"). The sinks now mirror the bank's PTAT line through a 1.4 us low-pass, so they follow the tail at DC and not pg near the crossover. If you bias any sink in the second stage from pg again, you bring this oscillation back.
 
 Relaxation between start-up kick and amplifier
 ----------------------------------------------
 
-After the hold-mode changes the core oscillated at typical and at slow_cold with pg between 0.58 and 0.97 V and the start-up kick firing every 2.5 us. The tail of the input pair was mirrored only from pg, so at low bank current the first stage carried a few hundred nanoamperes, could not follow the kick, and the Miller capacitor, dragged down by the kick, pushed pg back up. A 0.5 uA tail floor from the sink reference keeps the pair working at any pg. Without the kick the zero-current state is stable (pg at 1.19 V), so the kick stays essential.
+After the hold-mode changes the core oscillated at typical and at slow_cold with pg between 0.58 and 0.97 V and the start-up kick firing every 2.5 us. The tail of the input pair was mirrored only from pg, so at low bank current the first stage carried a few hundred nanoamperes, could not follow the kick, and the Miller capacitor, dragged down by the kick, pushed pg back up. The fix was a 0.5 uA tail floor from the sink reference, which keeps the pair working at any pg. The floor is now a 0.25 uA VGS/R source of its own into the tail mirror's reference (see "Trim correction growing with temperature"). Note that the floor alone can lift the core out of the zero-current state, because it starts the first stage while pg is high, so the startup bench must show the kick acting and not only VREF reaching its window.
 
 Hold switch as a resistor at high pg
 ------------------------------------
 
-The hold switch and the Miller switch were single NMOS devices. With pg near 0.9 to 1.0 V, as at fast_hot and during start-up, an NMOS with its gate at vdd is nearly off, and amp_out was 90 mV above pg. Both switches are now transmission gates with a pfet_01v8_lvt beside the NMOS.
+The hold switch and the Miller switch were single NMOS devices. With pg near 0.9 to 1.0 V, as at fast_hot and during start-up, an NMOS with its gate at vdd is nearly off, and amp_out was 90 mV above pg. Both switches became transmission gates with a pfet_01v8_lvt beside the NMOS. Their PMOS halves are now standard-threshold devices, because the low-threshold ones leaked at fast_hot (see "Hold leaking into pg at fast_hot").
 
 DAC step five times too large
 -----------------------------
 
-The first power-up at typical moved the code by 2 for a 3.9 mV offset, a step of about 2.5 mV against the 0.5 mV needed for a span of 16 mV each way. The trim reference's output mirror ratio was 1 in 11.5. It is now 1 in 48, and the step is about 0.4 mV at typical.
+The first power-up at typical moved the code by 2 for a 3.9 mV offset, a step of about 2.5 mV against the 0.5 mV needed for a span of 16 mV each way. The trim reference's output mirror ratio was 1 in 11.5. It was cut to 1 in 48, which gave about 0.4 mV a step at typical, and later widened to 1 in 24 when the span fell short (see "Trim span short of 16 mV").
 
 Hold-mode preamplifier too slow
 -------------------------------
 
-In hold the first stage drives drain_b only with the DAC's difference current, a few tens of nanoamperes, into about 0.4 pF and a high output resistance. Each trial therefore took several microseconds to cross, the comparator read stale signs, and the search ended at code 62 where the null was near code 38, with VREF at 1.32 V. A first fix sampled drain_b's closed-loop level on a 0.16 pF capacitor and tied drain_b to it through 1 MOhm in hold. It failed because the first stage's current discharged the sample through the resistor within the search. drain_b is now tied in hold through 1 MOhm to a diode-connected pfet_01v8_lvt at the current density of the second stage, whose VSG sets drain_b in the closed loop. The preamplifier settles in about 0.4 us with a gain near 30.
+In hold the first stage drives drain_b only with the DAC's difference current, a few tens of nanoamperes, into about 0.4 pF and a high output resistance. Each trial therefore took several microseconds to cross, the comparator read stale signs, and the search ended at code 62 where the null was near code 38, with VREF at 1.32 V. A first fix sampled drain_b's closed-loop level on a 0.16 pF capacitor and tied drain_b to it through 1 MOhm in hold. It failed because the first stage's current discharged the sample through the resistor within the search. drain_b is now tied in hold through 1 MOhm to a diode-connected pfet_01v8_lvt at the current density of the second stage, whose VSG sets drain_b in the closed loop. The preamplifier settles in about 0.4 us with a gain near 30. If you change that replica's size or current, you move the level that each trial is compared at.
 
 DAC gate line settling
 ----------------------
@@ -41,12 +41,12 @@ The DAC reference diode carried 27 nA into about 6 pF of unit gates, so the gate
 Release of hold restarted the controller
 ----------------------------------------
 
-With the slow preamplifier, amp_out sat at a rail when hold was released, pg stepped by 30 mV and VREF overshot to 1.36 V. The supply detector is referred to VREF, so supply_ok fell and the controller calibrated again. With the preamplifier fixed the release step is small and the power-up calibrates once.
+With the slow preamplifier, amp_out sat at a rail when hold was released, pg stepped by 30 mV and VREF overshot to 1.36 V. The supply detector of that revision was referred to VREF, so supply_ok fell and the controller calibrated again. With the preamplifier fixed the release step is small and the power-up calibrates once.
 
 Temperature sweep on the wrong operating point
 ----------------------------------------------
 
-The first vref bench held the calibrated code and ran the temperature sweep in the same ngspice run as the calibration transient. The held operating point at 27 C matched the calibration, but the sweep's first point found another solution of the loop with core_ok low and VREF near 1.06 V, and the sweep stayed on it. A fresh run of the same netlist with the code on sources finds the calibrated point at every temperature. The bench now runs the calibration and the sweep as two runs of one netlist with the same mismatch, and fails if VREF at 27 C in the sweep differs from the end of the calibration by more than 1 mV.
+The first vref bench held the calibrated code and ran the temperature sweep in the same ngspice run as the calibration transient. The held operating point at 27 C matched the calibration, but the sweep's first point found another solution of the loop with core_ok low and VREF near 1.06 V, and the sweep stayed on it. A fresh run of the same netlist with the code on sources finds the calibrated point at every temperature. The bench now runs the calibration and the sweep as two runs of one netlist with the same mismatch, and fails if VREF at 27 C in the sweep differs from the end of the calibration by more than 1 mV. If you add a DC analysis after a transient in any bench, check its operating point the same way.
 
 Trim span short of 16 mV
 ------------------------
@@ -56,17 +56,17 @@ The trim bench gave 11.7 mV from mid code to the nearer end at typical and 9.7 m
 Trim reference out of its headroom
 ----------------------------------
 
-The trim reference in the bias block stacks a PMOS diode, the follower and the VGS/R resistor. With standard-threshold devices that chain needs more than 1.8 V, so zd sat at the rail, the follower acted as a switch and the reference current was set by vdd across the PMOS diode and the resistor. The DAC unit current then moved by tens of percent per volt, which the calibrated code turns into a supply-dependent offset. The follower and the PMOS mirror of the reference are now low-threshold devices, and the reference regulates.
+The trim reference in the bias block stacks a PMOS diode, the follower and the VGS/R resistor. With standard-threshold devices that chain needs more than 1.8 V, so zd sat at the rail, the follower acted as a switch and the reference current was set by vdd across the PMOS diode and the resistor. The DAC unit current then moved by tens of percent per volt, which the calibrated code turns into a supply-dependent offset. The follower and the PMOS mirror of the reference are low-threshold devices, and the reference regulates.
 
 Amplifier offset following supply and temperature
 -------------------------------------------------
 
-DC PSRR was 36.9 dB at typical, and the box tempco 79 ppm/C with most of the curvature above 50 C. Both came from x minus y, the amplifier's own offset, which moved by 1.06 mV/V with vdd and by 2.3 mV from -40 to 125 C. The second-stage sink was set by a resistor from vdd while the tail followed pg, and the first-stage load ran at six times the current density of the second stage, so the second stage's VSG did not track the load's and drain_b moved against drain_a. The load devices now run at the second stage's current density, and a copy of R2 under branches a and b puts their bank devices at the VSD of branch c. A first fix gave the amplifier its own VGS/R reference for the tail and every sink, with 6 um long sinks, and the psrr bench gave 85 dB at typical, 64 dB at slow_cold and 75 dB at fast_hot at mid code (schematic, that revision). That reference made the trim step grow with temperature and the sink line settle slowly, as the next entries describe, so the tail and sinks now follow the bank's PTAT line. The psrr bench now gives 60.7 dB at typical and 55.3 dB at slow_cold, the worst corner (CI run of revision c303440, schematic).
+DC PSRR was 36.9 dB at typical, and the box tempco 79 ppm/C with most of the curvature above 50 C. Both came from x minus y, the amplifier's own offset, which moved by 1.06 mV/V with vdd and by 2.3 mV from -40 to 125 C. The second-stage sink was set by a resistor from vdd while the tail followed pg, and the first-stage load ran at six times the current density of the second stage, so the second stage's VSG did not track the load's and drain_b moved against drain_a. The load devices now run at the second stage's current density, and a copy of R2 under branches a and b puts their bank devices at the VSD of branch c. A first fix gave the amplifier its own VGS/R reference for the tail and every sink, with 6 um long sinks, and the psrr bench gave 85 dB at typical, 64 dB at slow_cold and 75 dB at fast_hot at mid code (schematic, that revision). That reference made the trim step grow with temperature and the sink line settle slowly, as the next entries describe, so the tail and sinks now follow the bank's PTAT line. The psrr bench gave 60.7 dB at typical and 55.3 dB at slow_cold, the worst corner, in the CI run of revision c303440 (schematic).
 
 Trim reference ringing
 ----------------------
 
-Once the trim reference regulated, its follower loop oscillated with zd swinging by 1.6 V, and every whole-circuit transient took ten times as long (176 s of CPU for one offset run against 18 s before). zd and zg had similar small capacitances, so neither pole dominated. A 0.5 pF capacitor on zd, and one on zd of the amplifier's current floor, which has the same form, settle both loops, and a 40 us power-up of the macro at mid code takes 3 s of CPU again.
+Once the trim reference regulated, its follower loop oscillated with zd swinging by 1.6 V, and every whole-circuit transient took ten times as long (176 s of CPU for one offset run against 18 s before). zd and zg had similar small capacitances, so neither pole dominated. A 0.5 pF capacitor on zd, and one on zd of the amplifier's current floor, which has the same form, settle both loops, and a 40 us power-up of the macro at mid code takes 3 s of CPU again. The followers bench steps each loop with 20 nA at every corner and holds its overshoot to 10%.
 
 Trim correction growing with temperature
 ----------------------------------------
@@ -76,7 +76,7 @@ With the amplifier's tail on its own VGS/R reference, the pair's gm fell as 1/T,
 Sink line settling too slowly
 -----------------------------
 
-The first filtered sink line used 6 um long sinks and a 2 MOhm, 2 pF low-pass. With the gate capacitance of the sinks the line took more than 30 us to settle, start-up from the zero-current state took 32 us at typical, and the power-up settled at 90 us at fast_hot. The sinks are 2 um long again and the low-pass is 1 MOhm with 1 pF, for a corner near 110 kHz. Start-up now takes 8 to 24 us and the power-up settles within 57 us at every corner, with 75 to 80 degrees of phase margin.
+The first filtered sink line used 6 um long sinks and a 2 MOhm, 2 pF low-pass. With the gate capacitance of the sinks the line took more than 30 us to settle, start-up from the zero-current state took 32 us at typical, and the power-up settled at 90 us at fast_hot. The sinks are 2 um long again and the low-pass is 1 MOhm with 1 pF, for a corner near 110 kHz. Start-up then took 8 to 24 us and the power-up settled within 57 us at every corner, with 75 to 80 degrees of phase margin (CI run of revision c303440).
 
 Hold leaking into pg at fast_hot
 --------------------------------

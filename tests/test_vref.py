@@ -1,0 +1,164 @@
+"""Tests of the checks in the VREF over temperature bench"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("vref_bench", ROOT / "benches" / "vref.py")
+vref = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(vref)
+
+VDD = 1.8
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PDK", "nokit")
+    library = tmp_path / "pdk" / "nokit" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    library.mkdir(parents=True)
+    (library / "sky130_fd_sc_hd.spice").write_text("* cells\n")
+    return tmp_path
+
+
+def calibration_log(levels=None, vref_end=1.2300, xy_after=0.2e-3):
+    levels = levels or {line: 0.0 for line in vref.LINES}
+    lines = [f"level_{line} = {level}" for line, level in levels.items()]
+    return "\n".join(lines + [f"vref_end = {vref_end}", f"xy_after = {xy_after}"]) + "\n"
+
+
+def write_sweep(folder, supply_ok=VDD, core_ok=VDD, levels=None, temps=None):
+    temps = np.arange(-40, 126, 15.0) if temps is None else temps
+    levels = levels or {}
+    columns = {"temp-sweep": temps, "vref": np.full(temps.size, 1.23), "xy": np.zeros(temps.size),
+               "supply_ok": np.broadcast_to(supply_ok, temps.shape),
+               "core_ok": np.broadcast_to(core_ok, temps.shape)}
+    for line in vref.LINES:
+        columns[f"{line}_level"] = np.broadcast_to(levels.get(line, 0.0), temps.shape)
+    names = list(columns)
+    np.savetxt(folder / "vref.data", np.column_stack([columns[name] for name in names]),
+               header=" ".join(names), comments="")
+
+
+def exits(function, *args):
+    with pytest.raises(SystemExit) as caught:
+        function(*args)
+    return caught.value.code
+
+
+# Reading the calibration
+
+def test_calibration_levels_to_rails(bench, monkeypatch):
+    levels = {line: 0.01 for line in vref.LINES}
+    levels.update(trim0=1.79, trim5=1.78, hold=0.02)
+    monkeypatch.setattr(vref, "simulate", lambda folder, name, deck: calibration_log(levels))
+    _, rails = vref.calibrate(bench)
+    assert rails["trim0"] == VDD and rails["trim5"] == VDD
+    assert rails["trim1"] == 0.0 and rails["hold"] == 0.0
+
+
+@pytest.mark.parametrize("level", [0.9, 0.6, 1.2])
+def test_calibration_line_between_rails_fails(bench, monkeypatch, capsys, level):
+    levels = {line: 0.0 for line in vref.LINES}
+    levels["trim3"] = level
+    monkeypatch.setattr(vref, "simulate", lambda folder, name, deck: calibration_log(levels))
+    assert exits(vref.calibrate, bench) == 1
+    assert "trim3 is at" in capsys.readouterr().err
+
+
+def test_calibration_deck_edits_and_threads(bench, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(vref, "simulate",
+                        lambda folder, name, deck: decks.setdefault(name, deck) and calibration_log())
+    vref.calibrate(bench)
+    deck = decks["calibration.sp"]
+    assert deck.count("set num_threads=1") == 1
+    assert ".temp 27" in deck and "$ROOT/cells" not in deck
+
+
+def test_calibration_edit_not_found_fails(bench, monkeypatch, capsys):
+    edits = vref.CALIBRATION_EDITS + [(".include $ROOT/cells/nocell.spice\n", "")]
+    monkeypatch.setattr(vref, "CALIBRATION_EDITS", edits)
+    monkeypatch.setattr(vref, "simulate", lambda folder, name, deck: calibration_log())
+    assert exits(vref.calibrate, bench) == 1
+    assert "0 times, expected once" in capsys.readouterr().err
+
+
+def test_missing_figure_fails(capsys):
+    assert exits(vref.value, "vref_end = 1.2\n", "xy_after") == 1
+    assert "printed no xy_after" in capsys.readouterr().err
+
+
+def test_last_figure_is_taken():
+    assert vref.value("vref_end = 1.1\nvref_end = 1.2\n", "vref_end") == 1.2
+
+
+def test_sweep_deck_has_one_thread(bench, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(vref, "simulate", lambda folder, name, deck: decks.setdefault(name, deck))
+    vref.sweep(bench, {line: 0.0 for line in vref.LINES})
+    assert "set num_threads=1" in decks["sweep.sp"]
+
+
+# Checking the sweep
+
+def test_sweep_that_holds_passes(bench, capsys):
+    write_sweep(bench)
+    vref.check_sweep(bench, calibration_log(vref_end=1.2300), "vref_held = 1.2305\nxy_held = 0.0002\n")
+    assert "1.230000 V after calibration, 1.230500 V held" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("held", [1.2312, 1.2288])
+def test_held_point_away_from_calibration_fails(bench, capsys, held):
+    write_sweep(bench)
+    assert exits(vref.check_sweep, bench, calibration_log(vref_end=1.2300),
+                 f"vref_held = {held}\nxy_held = 0\n") == 1
+    assert "not the calibrated" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("signal", ["supply_ok", "core_ok"])
+def test_low_flag_in_sweep_fails(bench, capsys, signal):
+    flag = np.full(12, VDD)
+    flag[9] = 0.0
+    write_sweep(bench, **{signal: flag})
+    assert exits(vref.check_sweep, bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n") == 1
+    assert f"{signal} is low at 95 C" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("levels", [np.r_[np.zeros(6), np.full(6, VDD)], np.full(12, 0.9)])
+def test_line_that_moves_in_sweep_fails(bench, capsys, levels):
+    write_sweep(bench, levels={"trim2": levels})
+    assert exits(vref.check_sweep, bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n") == 1
+    assert "trim2 did not keep one logic level" in capsys.readouterr().err
+
+
+def test_missing_sweep_data_fails(bench):
+    from measure.waveform import MeasureError
+
+    with pytest.raises(MeasureError, match="no such file"):
+        vref.check_sweep(bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n")
+
+
+def test_simulation_error_in_log_fails(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: no such vector vref'\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    assert exits(vref.simulate, tmp_path, "deck.sp", "title\n.end\n") == 1
+    assert "no such vector" in capsys.readouterr().err
+
+
+def test_simulator_exit_code_fails(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'done'\nexit 3\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    assert exits(vref.simulate, tmp_path, "deck.sp", "title\n.end\n") == 1
+    assert "exited with code 3" in capsys.readouterr().err
