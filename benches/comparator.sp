@@ -44,7 +44,7 @@ xload_p cmp_b cmp logic logic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 set num_threads=1
 tran 0.1n 23u 0 2n
 
-* resolution after the strobe edge
+* Measure the resolution after each strobe edge
 let half = vdd/2
 meas tran fall_neg trig v(strobe) val=half rise=2 targ v(cmp) val=half fall=1
 meas tran rise_pos trig v(strobe) val=half rise=3 targ v(cmp) val=half rise=2
@@ -53,7 +53,7 @@ let resolve_pos_ns = rise_pos*1e9
 let resolve_neg_ns = max(fall_neg, fall_neg2)*1e9
 let resolve_ns = max(resolve_pos_ns, resolve_neg_ns)
 
-* held decisions before each next strobe
+* Read the held decisions before each next strobe
 meas tran held1 find v(cmp) at=4.9u
 meas tran held2 find v(cmp) at=8.9u
 meas tran held3 find v(cmp) at=12.9u
@@ -61,7 +61,7 @@ meas tran held4 find v(cmp) at=16.9u
 meas tran held5 find v(cmp) at=22.9u
 let wrong = (held1 < half) + (held2 > half) + (held3 < half) + (held4 > half) + (held5 > half)
 
-* kickback during the third decision
+* Measure the kickback during the third decision
 meas tran pg_before find v(inn) at=8.99u
 meas tran pg_max max v(inn) from=9u to=10.5u
 meas tran pg_min min v(inn) from=9u to=10.5u

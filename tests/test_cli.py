@@ -18,7 +18,7 @@ def check_failure(result, message):
     assert message in lines[0]
 
 
-# Power-up settling
+# Measure the power-up settling
 
 def test_powerup_fixture(cli, cases):
     result = cli("powerup", cases / "powerup_rc.data", "--start", 0, "--band", 2e-3, "--vdd", 1.8)
@@ -93,7 +93,7 @@ def test_powerup_needs_vdd(cli, cases):
     assert len(result.stderr.splitlines()) == 1
 
 
-# Start-up into the window
+# Time the start-up into the window
 
 def test_startup_from_zero(cli, cases):
     result = cli("startup", cases / "powerup_rc.data", "--start", 0)
@@ -133,7 +133,7 @@ def test_startup_start_past_record(cli, cases):
     check_failure(result, "fewer than two samples")
 
 
-# Temperature sweep
+# Measure the temperature sweep
 
 def test_tempco_fixture(cli, cases):
     temps = np.arange(-40.0, 126.0, 5.0)
@@ -170,7 +170,7 @@ def test_tempco_needs_temperature_scale(cli, cases):
     check_failure(cli("tempco", cases / "powerup_rc.data"), "no vector 'temp-sweep'")
 
 
-# Loop gain
+# Measure the loop gain
 
 def test_loop_fixture(cli, cases):
     result = cli("loop", cases / "loop_two_pole.data")
@@ -193,7 +193,7 @@ def test_loop_missing_vector(cli, cases):
     check_failure(cli("loop", cases / "loop_missing_ir.data"), "no vector 'ir'")
 
 
-# Broken inputs for every command
+# Feed broken inputs to every command
 
 COMMANDS = {
     "powerup": ["--start", 0, "--vdd", 1.8],

@@ -20,7 +20,7 @@ def second_order(zeta, height, omega=2 * np.pi * 2e6):
     return t, 0.6 + height * response
 
 
-# Overshoot of known second-order responses, rising and falling
+# Measure known second-order responses, rising and falling
 
 @pytest.mark.parametrize("zeta", [0.2, 0.45, 0.7])
 @pytest.mark.parametrize("height", [2e-3, -2e-3])
@@ -46,7 +46,7 @@ def test_settling_grows_with_less_damping():
     assert light > 2 * heavy
 
 
-# Inputs that cannot be measured
+# Refuse inputs that cannot be measured
 
 def test_no_step_fails():
     t = np.linspace(0, END_TIME, 1000)

@@ -33,7 +33,7 @@ def run_copy(tmp_path):
     return folder
 
 
-# Trim code from the bits
+# Read the trim code from the bits
 
 def test_code_weights_bits_from_trim0():
     vectors = {"time": np.zeros(2)}
@@ -54,7 +54,7 @@ def test_code_needs_every_bit():
     assert plot_powerup.trim_code(vectors, 0.9) is None
 
 
-# Plot of a run folder
+# Plot a run folder
 
 def test_plot_prints_figures(run_copy, tmp_path):
     print("plotting the case run folder")
@@ -105,7 +105,7 @@ def test_plot_fails_on_garbled_data(run_copy, tmp_path):
     assert "line 2 has 2 fields" in result.stderr
 
 
-# Supply where done rose
+# Find the supply where done rose
 
 def test_done_point_on_ramp():
     time = np.linspace(0, 1.2e-3, 1201)
@@ -184,7 +184,7 @@ def test_record_needs_the_same_cells(tmp_path, run_copy):
     assert "no such file" in record_ramp.same_cells(runs)[0]
 
 
-# Ramp deck from the power-up deck
+# Make the ramp deck from the power-up deck
 
 import ramp_deck  # noqa: E402
 

@@ -53,7 +53,7 @@ def exits(function, *args):
     return caught.value.code
 
 
-# Reading the calibration
+# Read the calibration
 
 def test_calibration_levels_to_rails(bench, monkeypatch):
     levels = {line: 0.01 for line in vref.LINES}
@@ -107,7 +107,7 @@ def test_sweep_deck_has_one_thread(bench, monkeypatch):
     assert "set num_threads=1" in decks["sweep.sp"]
 
 
-# Checking the sweep
+# Check the sweep
 
 def test_sweep_that_holds_passes(bench, capsys):
     write_sweep(bench)
