@@ -10,7 +10,7 @@ TYPICAL_VDD := 1.8
 RUN := $(BUILD)/run
 RAMP := $(BUILD)/ramp_1ms
 
-.PHONY: cosim cosim-smoke logic run test ramp-1ms
+.PHONY: cosim cosim-smoke logic run test ramp-1ms crossings
 
 cosim: $(COSIM)/junctionref_cal_cosim.so
 
@@ -67,3 +67,8 @@ ramp-1ms: cosim
 	$(PYTHON) tools/record_ramp.py --config $(RAMP).toml --build $(RAMP) \
 		--output runs/ramp_1ms.txt --vdd $(TYPICAL_VDD) \
 		--make-command "make ramp-1ms CONFIG=$(CONFIG)"
+
+# Run the shortest bench of each block at the crossings and record them
+# The record is written even when a run fails, and then the target fails.
+crossings: cosim
+	$(PYTHON) tools/run_crossings.py --config runs/crossings.toml --output runs/crossings.md

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Shortest bench of each block at the crossings"""
+
+import argparse
+import concurrent.futures
+import datetime
+import pathlib
+import shlex
+import shutil
+import subprocess
+import sys
+
+PROGRAM = "run_crossings"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# Shortest bench of each block, and the whole circuit
+BENCHES = [
+    ("bgr_core", "pair"),
+    ("error_amp", "trim"),
+    ("comparator", "comparator"),
+    ("startup", "startup"),
+    ("bias", "followers"),
+    ("whole circuit", "powerup"),
+]
+CORNERS = ["slow_cold_high", "slow_cold_passives_low", "slow_hot", "fast_hot_low",
+           "fast_hot_passives_high", "fast_cold"]
+SIM_STATUS = {0: "met", 1: "a failed run or an unmet row", 2: "a configuration that cannot be read"}
+
+
+def simulate(config, build, bench, corner):
+    folder = build / f"{bench}_{corner}"
+    shutil.rmtree(folder, ignore_errors=True)
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(folder)]
+    print(f"{PROGRAM}: running {shlex.join(command)}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = (done.stdout + done.stderr).strip().splitlines()
+    kept = [line for line in output if line.startswith((f"{bench} {corner}", "row ", "error", "note"))]
+    print(f"{PROGRAM}: {bench} at {corner} exited with {done.returncode}", flush=True)
+    return bench, corner, done.returncode, kept or output[-5:]
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown revision"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog=PROGRAM, description=__doc__)
+    parser.add_argument("--config", default="runs/crossings.toml")
+    parser.add_argument("--build", default="build/crossings")
+    parser.add_argument("--output", default="runs/crossings.md")
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args()
+
+    # Run every bench at every crossing, two at a time
+    build = ROOT / args.build
+    jobs = [(bench, corner) for _, bench in BENCHES for corner in CORNERS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        results = list(pool.map(lambda job: simulate(args.config, build, *job), jobs))
+
+    # Write the record, failures included
+    blocks = dict((bench, block) for block, bench in BENCHES)
+    lines = [
+        "# Crossings",
+        "",
+        f"Revision {revision()}, schematic, nominal devices (no mismatch samples), run on "
+        f"{datetime.date.today().isoformat()} by `make crossings`, which runs "
+        f"`signoff sim {args.config} BENCH --corner CORNER --samples 0` for each pair below. "
+        "The corners are in the configuration named.",
+        "",
+        "| Block | Bench | Corner | Result | Figures and rows |",
+        "|---|---|---|---|---|",
+    ]
+    failed = 0
+    for bench, corner, status, kept in results:
+        failed += status != 0
+        text = "<br>".join(line.replace("|", "/") for line in kept)
+        lines.append(f"| {blocks[bench]} | {bench} | {corner} | {SIM_STATUS.get(status, f'exit {status}')} | {text} |")
+    (ROOT / args.output).write_text("\n".join(lines) + "\n")
+    print(f"{PROGRAM}: wrote {args.output}, {failed} of {len(results)} runs failed or missed a row")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
