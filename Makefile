@@ -9,8 +9,10 @@ PYTHON ?= python3
 TYPICAL_VDD := 1.8
 RUN := $(BUILD)/run
 RAMP := $(BUILD)/ramp_1ms
+GDS := $(BUILD)/gds
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: cosim cosim-smoke logic run test ramp-1ms
+.PHONY: cosim cosim-smoke logic run test ramp-1ms layout layout-plot
 
 cosim: $(COSIM)/junctionref_cal_cosim.so
 
@@ -67,3 +69,13 @@ ramp-1ms: cosim
 	$(PYTHON) tools/record_ramp.py --config $(RAMP).toml --build $(RAMP) \
 		--output runs/ramp_1ms.txt --vdd $(TYPICAL_VDD) \
 		--make-command "make ramp-1ms CONFIG=$(CONFIG)"
+
+# Draw the bandgap core
+layout: $(GDS)/bgr_core.gds
+
+$(GDS)/bgr_core.gds: layout/bgr_core.py
+	$(PYTHON_EXE) layout/bgr_core.py --output $@
+
+# Plot the drawn core for the documentation
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py $(GDS)/bgr_core.gds --output doc/bgr_core_layout.png

@@ -95,9 +95,4 @@ xmd1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.5
 xmd2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmd3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmd4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* wire estimates
-cw_x x vss 30f
-cw_y y vss 30f
-cw_vref vref vss 20f
 .ends bgr_core
