@@ -541,7 +541,7 @@ def build(kit_gds, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the bandgap core")
     parser.add_argument("--output", type=Path, default=Path("build/gds/bgr_core.gds"))
     arguments = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT")

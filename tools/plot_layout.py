@@ -65,7 +65,7 @@ def main():
     print(f"plot_layout: {arguments.cell} is {box.width():.1f} x {box.height():.1f} um", flush=True)
 
     # draw each layer
-    figure, axes = plt.subplots(figsize=(10, 10 * box.height() / box.width() + 0.8))
+    figure, axes = plt.subplots(figsize=(9, 9 * box.height() / box.width() + 0.8))
     for layer, name, colour, alpha in LAYERS:
         shapes = polygons(layout, cell, layer)
         if not shapes:
@@ -82,6 +82,8 @@ def main():
     axes.set_ylabel("y (um)")
     axes.set_title(f"{arguments.cell}, drawn")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=8, frameon=False)
+    figure.text(0.01, 0.01, f"Made by tools/plot_layout.py from {arguments.gds.name} (make layout-plot)",
+                fontsize=7, color="#606060")
     figure.tight_layout()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output, dpi=110)
