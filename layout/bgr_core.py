@@ -154,7 +154,7 @@ def pnp_roles():
     return roles
 
 
-def draw_pnp_array(drawing, unit, roles, emitter_cut=None):
+def draw_pnp_array(drawing, unit, roles):
     size = 5 * PNP_PITCH
     y0 = PNP_Y
 
@@ -358,7 +358,7 @@ def terminal(drawing, slot, end):
 
 # input pair quad
 
-def draw_transistor_row(drawing, bottom, heads_up, first, second):
+def draw_transistor_row(drawing, bottom, heads_up):
     """Draw one row of the quad: a dummy, the shared-source pair, a dummy."""
     top = bottom + DEVICE_WIDTH
     sign = 1 if heads_up else -1
@@ -403,7 +403,7 @@ def draw_quad(drawing):
     rows = [("top", ROW_TOP, True), ("bottom", ROW_BOTTOM, False)]
     for name, bottom, heads_up in rows:
         first, second = ("a", "b") if name == "top" else ("b", "a")
-        gates, centers = draw_transistor_row(drawing, bottom, heads_up, first, second)
+        gates, centers = draw_transistor_row(drawing, bottom, heads_up)
         top = bottom + DEVICE_WIDTH
         sign = 1 if heads_up else -1
         edge = top if heads_up else bottom
