@@ -33,7 +33,7 @@ LVTN = (125, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
-# cut size, spacing and the enclosure kept by the metals on both sides
+# cut size and spacing
 CUTS = {
     LICON: (0.17, 0.17),
     MCON: (0.17, 0.19),
@@ -41,6 +41,8 @@ CUTS = {
     VIA2: (0.20, 0.20),
     VIA3: (0.20, 0.20),
 }
+
+# metal enclosure of each via, kept on every side
 ENCLOSURE = {VIA1: 0.085, VIA2: 0.085, VIA3: 0.09}
 
 GRID = 0.005
