@@ -47,7 +47,7 @@ logic:
 
 # Run the power-up at typical, print its figures and plot it
 # signoff sim exits 1 on an unmet row, so plot first and then pass its status on.
-run: cosim
+run: cosim layout
 	rm -rf $(RUN)
 	signoff sim $(CONFIG) powerup --corner tt -j 1 --out $(RUN)/signoff; status=$$?; \
 	$(PYTHON) tools/plot_powerup.py $(RUN)/signoff/spec/powerup/tt \
@@ -60,7 +60,7 @@ test:
 # Write runs/ramp_1ms.txt even when a run fails, then fail
 # The 1 ms ramp is a recorded run, not a row, so its deck, made from the
 # power-up deck, and its bench go into build/ and CI never runs them.
-ramp-1ms: cosim
+ramp-1ms: cosim layout
 	mkdir -p $(BUILD)
 	$(PYTHON) tools/ramp_deck.py benches/powerup.sp $(RAMP).sp
 	printf 'include = "%s"\n\n[[bench]]\nname = "ramp_1ms"\ndeck = "%s"\npost = "%s"\n' \
@@ -72,7 +72,7 @@ ramp-1ms: cosim
 
 # Run the shortest bench of each block at the crossings and record them
 # The record is written even when a run fails, and then the target fails.
-crossings: cosim
+crossings: cosim layout
 	$(PYTHON) tools/run_crossings.py --config runs/crossings.toml --output runs/crossings.md
 
 # Draw the bandgap core
