@@ -13,9 +13,12 @@ module junctionref_cal (
 );
 
     localparam logic [5:0] MID_CODE = 6'b100000;
-    localparam logic [3:0] SETTLE_LAST = 4'd15;
+    localparam logic [5:0] WINDOW_MID = 6'd8;
+    localparam logic [5:0] WINDOW_LAST_BASE = 6'd48;
+    localparam logic [3:0] SETTLE_LAST = 4'd7;
+    localparam logic [3:0] RETUNE_LAST = 4'd7;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         WAIT_CORE,
         HOLD_ON,
         SHORT_ON,
@@ -23,6 +26,7 @@ module junctionref_cal (
         DECIDE,
         FINAL_CODE,
         HOLD_OFF,
+        RETUNE,
         FINISHED
     } state_t;
 
@@ -33,6 +37,12 @@ module junctionref_cal (
     logic       core_good;
     logic [3:0] count;
     logic [2:0] bit_index;
+    logic       second;
+    logic [5:0] base;
+    logic [5:0] fine;
+    logic [5:0] decided;
+    logic [5:0] next_fine;
+    logic [5:0] window_base;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge supply_ok) begin
@@ -54,12 +64,34 @@ module junctionref_cal (
 
     assign core_good = core_sync[1];
 
+    // Decide the bit under trial and set the next one
+    always_comb begin
+        decided            = fine;
+        decided[bit_index] = cmp;
+        next_fine          = decided;
+        if (bit_index != 3'd0)
+            next_fine[bit_index - 3'd1] = 1'b1;
+    end
+
+    // Centre the second search on the first result, inside 0 to 63
+    always_comb begin
+        if (trim < WINDOW_MID)
+            window_base = 6'd0;
+        else if (trim - WINDOW_MID > WINDOW_LAST_BASE)
+            window_base = WINDOW_LAST_BASE;
+        else
+            window_base = trim - WINDOW_MID;
+    end
+
     // Sequence and search
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state     <= WAIT_CORE;
             count     <= 4'd0;
             bit_index <= 3'd5;
+            second    <= 1'b0;
+            base      <= 6'd0;
+            fine      <= MID_CODE;
             trim      <= MID_CODE;
             hold      <= 1'b0;
             short     <= 1'b0;
@@ -70,6 +102,9 @@ module junctionref_cal (
             state     <= WAIT_CORE;
             count     <= 4'd0;
             bit_index <= 3'd5;
+            second    <= 1'b0;
+            base      <= 6'd0;
+            fine      <= MID_CODE;
             trim      <= MID_CODE;
             hold      <= 1'b0;
             short     <= 1'b0;
@@ -90,11 +125,23 @@ module junctionref_cal (
                     state <= SHORT_ON;
                 end
 
+                // The first search covers all six bits from mid code. The
+                // second covers the four low bits of a window of 16 codes
+                // around the first result, at the loop's current there.
                 SHORT_ON: begin
-                    trim      <= MID_CODE;
-                    bit_index <= 3'd5;
-                    count     <= 4'd0;
-                    state     <= TRIAL;
+                    if (second) begin
+                        base      <= window_base;
+                        fine      <= WINDOW_MID;
+                        trim      <= window_base + WINDOW_MID;
+                        bit_index <= 3'd3;
+                    end else begin
+                        base      <= 6'd0;
+                        fine      <= MID_CODE;
+                        trim      <= MID_CODE;
+                        bit_index <= 3'd5;
+                    end
+                    count <= 4'd0;
+                    state <= TRIAL;
                 end
 
                 TRIAL: begin
@@ -107,15 +154,16 @@ module junctionref_cal (
                 end
 
                 DECIDE: begin
-                    strobe          <= 1'b0;
-                    trim[bit_index] <= cmp;
+                    strobe <= 1'b0;
+                    fine   <= next_fine;
                     if (bit_index == 3'd0) begin
+                        trim  <= base + decided;
                         state <= FINAL_CODE;
                     end else begin
-                        trim[bit_index - 3'd1] <= 1'b1;
-                        bit_index              <= bit_index - 3'd1;
-                        count                  <= 4'd0;
-                        state                  <= TRIAL;
+                        trim      <= base + next_fine;
+                        bit_index <= bit_index - 3'd1;
+                        count     <= 4'd0;
+                        state     <= TRIAL;
                     end
                 end
 
@@ -128,8 +176,24 @@ module junctionref_cal (
 
                 HOLD_OFF: begin
                     short <= 1'b0;
-                    done  <= 1'b1;
-                    state <= FINISHED;
+                    count <= 4'd0;
+                    if (second) begin
+                        done  <= 1'b1;
+                        state <= FINISHED;
+                    end else begin
+                        state <= RETUNE;
+                    end
+                end
+
+                // Let the loop settle on the first code before the second search
+                RETUNE: begin
+                    if (count == RETUNE_LAST) begin
+                        second <= 1'b1;
+                        hold   <= 1'b1;
+                        state  <= HOLD_ON;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
                 end
 
                 default: begin

@@ -19,6 +19,7 @@ module tb_junctionref_cal #(
         CORE_EARLY,
         DROP_IN_WAIT,
         DROP_IN_SEARCH,
+        DROP_IN_SECOND,
         RESET_IN_SEARCH
     } start_t;
 
@@ -35,6 +36,7 @@ module tb_junctionref_cal #(
     logic       strobe;
     logic       done;
     real        null_code = 0.0;
+    real        second_null = 0.0;
     real        offset = 0.0;
 
     int cases = 0;
@@ -145,35 +147,88 @@ module tb_junctionref_cal #(
         return code;
     endfunction
 
-    function automatic int first_rise_of_hold(input int from, input int to);
+    // Follow the second null once the first search has released hold
+    always @(negedge hold)
+        if (recording)
+            null_code = second_null;
+
+    function automatic int window_base(input int first_code);
+        if (first_code < 8)
+            return 0;
+        if (first_code > 56)
+            return 48;
+        return first_code - 8;
+    endfunction
+
+    // Find the first rise of hold after edge from, or -1
+    function automatic int next_rise_of_hold(input int from, input int to);
         for (int e = from; e <= to; e++)
             if (hold_at[e] && !hold_at[e - 1])
                 return e;
         return -1;
     endfunction
 
-    task automatic run_case(input real t, input real comparator_offset, input start_t start);
+    // Check one search: hold, short, strobes and the trial codes
+    task automatic check_pass(input int hold_edge, input int bits, input int base, output logic [5:0] result);
+        int strobe_edge;
+        int strobes;
+        int fall;
+        logic [5:0] low_mask;
+        logic [5:0] fine;
+
+        check(short_at[hold_edge + 1] && !short_at[hold_edge],
+              $sformatf("short did not rise one edge after hold at %0d", hold_edge));
+        fall = hold_edge + 3 * bits + 3;
+        check(!hold_at[fall] && hold_at[fall - 1],
+              $sformatf("hold did not fall at edge %0d", fall));
+        check(!short_at[fall + 1] && short_at[fall],
+              $sformatf("short did not fall one edge after hold at %0d", fall));
+
+        strobes = 0;
+        for (int e = hold_edge; e <= fall; e++) begin
+            if (strobe_at[e] && !strobe_at[e - 1]) begin
+                check(e == hold_edge + 4 + 3 * strobes,
+                      $sformatf("strobe %0d at edge %0d, hold rose at %0d", strobes, e, hold_edge));
+                check(!strobe_at[e + 1], $sformatf("strobe at edge %0d longer than a cycle", e));
+                check(hold_at[e] && short_at[e], $sformatf("strobe at edge %0d outside hold and short", e));
+                check(trim_at[e - 1] == trim_at[e] && trim_at[e - 2] == trim_at[e],
+                      $sformatf("trial code not steady two cycles before strobe at edge %0d", e));
+                fine = trim_at[e] - 6'(base);
+                low_mask = 6'(('b1 << (bits - strobes)) - 1);
+                check(int'(trim_at[e]) >= base && int'(fine) < (1 << bits)
+                      && (fine & low_mask) == 6'(1 << (bits - 1 - strobes)),
+                      $sformatf("trial code %0d at strobe %0d, window from %0d", trim_at[e], strobes, base));
+                strobes++;
+            end
+        end
+        check(strobes == bits, $sformatf("%0d strobes, expected %0d", strobes, bits));
+        result = trim_at[fall];
+        check(trim_at[fall - 1] == result, $sformatf("code moved as hold fell at edge %0d", fall));
+    endtask
+
+    task automatic run_case(input real t, input real t_second, input real comparator_offset,
+                            input start_t start);
         int phase;
         int last_rise;
         int drop_edge;
         int hold_edge;
-        int short_edge;
-        int hold_fall;
-        int short_fall;
+        int second_edge;
         int done_edge;
         int last_edge;
         int hold_rises;
-        int strobes;
-        int strobe_edge [6];
+        int first_expected;
+        int base;
         int expected;
+        logic [5:0] first_code;
         logic [5:0] final_code;
-        logic [5:0] low_mask;
 
         cases++;
         phase = 50 + (cases * 137) % 900;
         null_code = t;
+        second_null = t_second;
         offset = comparator_offset;
         reset_controller("before the case");
+        null_code = t;
 
         // Interrupt a search by supply_ok
         if (start == RESET_IN_SEARCH) begin
@@ -186,6 +241,7 @@ module tb_junctionref_cal #(
             #10;
             check_reset("after supply_ok fell during the search");
             reset_controller("after the interrupted search");
+            null_code = t;
         end
 
         // Record from the supply_ok rise
@@ -208,15 +264,16 @@ module tb_junctionref_cal #(
 
         // Drop core_ok while settling or searching
         if (start == DROP_IN_WAIT) begin
-            wait_edges(10, phase);
+            wait_edges(4, phase);
             core_ok = 1'b0;
             wait_edges(5, phase);
             core_ok = 1'b1;
         end
-        if (start == DROP_IN_SEARCH) begin
-            wait_edges(26, phase);
+        if (start == DROP_IN_SEARCH || start == DROP_IN_SECOND) begin
+            wait_edges(start == DROP_IN_SEARCH ? 20 : 48, phase);
             core_ok = 1'b0;
             wait_edges(5, phase);
+            null_code = t;
             core_ok = 1'b1;
         end
 
@@ -252,25 +309,25 @@ module tb_junctionref_cal #(
         for (int e = 1; e <= done_edge; e++)
             if (core_at[e] && (e == 1 || !core_at[e - 1]))
                 last_rise = e;
-        hold_rises = 0;
-        for (int e = 1; e <= done_edge; e++)
-            if (hold_at[e] && !hold_at[e - 1])
-                hold_rises++;
-        hold_edge = first_rise_of_hold(last_rise, done_edge);
-        if (last_rise < 0 || hold_edge < 0) begin
-            check(1'b0, "no core_ok rise or no hold rise before done");
+        hold_edge = next_rise_of_hold(last_rise, done_edge);
+        second_edge = hold_edge < 0 ? -1 : next_rise_of_hold(hold_edge + 1, done_edge);
+        if (last_rise < 0 || hold_edge < 0 || second_edge < 0) begin
+            check(1'b0, "no core_ok rise or fewer than two hold rises before done");
             return;
         end
+        hold_rises = 0;
+        for (int e = last_rise; e <= done_edge; e++)
+            if (hold_at[e] && !hold_at[e - 1])
+                hold_rises++;
 
         // Check the settling wait and any abort
-        check(hold_edge == (last_rise < 3 ? 3 : last_rise) + 17,
+        check(hold_edge == (last_rise < 3 ? 3 : last_rise) + 9,
               $sformatf("hold rose at edge %0d, core_ok first seen at edge %0d", hold_edge, last_rise));
-        check(hold_rises == (start == DROP_IN_SEARCH ? 2 : 1),
-              $sformatf("hold rose %0d times", hold_rises));
+        check(hold_rises == 2, $sformatf("hold rose %0d times after core_ok rose", hold_rises));
         for (int e = last_rise; e < hold_edge; e++)
             check(trim_at[e] == MID_CODE && !hold_at[e] && !short_at[e] && !strobe_at[e],
                   $sformatf("not waiting at mid code at edge %0d", e));
-        if (start == DROP_IN_SEARCH) begin
+        if (start == DROP_IN_SEARCH || start == DROP_IN_SECOND) begin
             drop_edge = -1;
             for (int e = 2; e < last_rise; e++)
                 if (!core_at[e] && core_at[e - 1])
@@ -280,57 +337,34 @@ module tb_junctionref_cal #(
                   "search not aborted two edges after core_ok fell");
         end
 
-        // Check hold and short
-        short_edge = -1;
-        hold_fall = -1;
-        short_fall = -1;
-        for (int e = hold_edge; e <= last_edge; e++) begin
-            if (short_at[e] && !short_at[e - 1] && short_edge < 0)
-                short_edge = e;
-            if (!hold_at[e] && hold_at[e - 1] && hold_fall < 0)
-                hold_fall = e;
-            if (!short_at[e] && short_at[e - 1] && short_fall < 0)
-                short_fall = e;
-        end
-        check(short_edge == hold_edge + 1,
-              $sformatf("short rose at edge %0d, hold at %0d", short_edge, hold_edge));
-        check(hold_fall > 0 && short_fall == hold_fall + 1,
-              $sformatf("hold fell at edge %0d, short at %0d", hold_fall, short_fall));
-        check(done_edge == short_fall,
-              $sformatf("done rose at edge %0d, short fell at %0d", done_edge, short_fall));
-        check(done_edge - hold_edge == 22,
-              $sformatf("calibration took %0d cycles", done_edge - hold_edge));
+        // Check the first search
+        first_expected = nearest_code(t);
+        check_pass(hold_edge, 6, 0, first_code);
+        check(int'(first_code) == first_expected,
+              $sformatf("first code %0d, expected %0d", first_code, first_expected));
 
-        // Check the strobes and trial codes
-        strobes = 0;
-        for (int e = hold_edge; e <= done_edge; e++) begin
-            if (strobe_at[e] && !strobe_at[e - 1]) begin
-                if (strobes < 6)
-                    strobe_edge[strobes] = e;
-                strobes++;
-                check(!strobe_at[e + 1], $sformatf("strobe at edge %0d longer than a cycle", e));
-                check(hold_at[e] && short_at[e], $sformatf("strobe at edge %0d outside hold and short", e));
-            end
-        end
-        check(strobes == 6, $sformatf("%0d strobes", strobes));
-        for (int k = 0; k < 6 && k < strobes; k++) begin
-            low_mask = 6'(('b1 << (6 - k)) - 1);
-            check((trim_at[strobe_edge[k]] & low_mask) == 6'(1 << (5 - k)),
-                  $sformatf("trial code %b at strobe %0d", trim_at[strobe_edge[k]], k));
-            check(trim_at[strobe_edge[k] - 1] == trim_at[strobe_edge[k]]
-                  && trim_at[strobe_edge[k] - 2] == trim_at[strobe_edge[k]],
-                  $sformatf("trial code not steady two cycles before strobe %0d", k));
-            if (k > 0)
-                check(strobe_edge[k] - strobe_edge[k - 1] == 3,
-                      $sformatf("strobe %0d %0d cycles after the last", k, strobe_edge[k] - strobe_edge[k - 1]));
-        end
+        // Check the wait on the first code
+        check(second_edge == hold_edge + 30,
+              $sformatf("second hold rose at edge %0d, first at %0d", second_edge, hold_edge));
+        for (int e = hold_edge + 22; e < second_edge; e++)
+            check(trim_at[e] == first_code && !hold_at[e] && !short_at[e] && !strobe_at[e] && !done_at[e],
+                  $sformatf("not waiting on the first code at edge %0d", e));
 
-        // Check the result
-        final_code = trim_at[done_edge];
-        expected = nearest_code(t);
-        check(int'(final_code) == expected, $sformatf("code %0d, expected %0d", final_code, expected));
-        if (t >= 0.0 && t <= 63.0)
-            check(real'(final_code) - t <= 0.5 && t - real'(final_code) <= 0.5,
+        // Check the second search and the result
+        base = window_base(int'(first_code));
+        check_pass(second_edge, 4, base, final_code);
+        check(done_edge == second_edge + 16,
+              $sformatf("done rose at edge %0d, second hold at %0d", done_edge, second_edge));
+        check(trim_at[done_edge] == final_code, "code changed as done rose");
+        expected = nearest_code(t_second);
+        if (expected < base)
+            expected = base;
+        if (expected > base + 15)
+            expected = base + 15;
+        check(int'(final_code) == expected,
+              $sformatf("code %0d, expected %0d, first %0d", final_code, expected, first_code));
+        if (t_second >= real'(base) && t_second <= real'(base + 15))
+            check(real'(final_code) - t_second <= 0.5 && t_second - real'(final_code) <= 0.5,
                   $sformatf("code %0d more than half a step from the null", final_code));
 
         // Check that done freezes the code
@@ -341,35 +375,70 @@ module tb_junctionref_cal #(
 
     initial begin
         int n;
+        int b;
 
         $display("logic bench: nulls at n + 0.3 and n + 0.7");
         for (n = 0; n < 64; n++) begin
-            run_case(n + 0.3, 0.04 * (n % 3 - 1), n % 4 == 3 ? CORE_EARLY : CORE_LATE);
-            run_case(n + 0.7, 0.04 * (n % 3 - 1), n % 4 == 1 ? CORE_EARLY : CORE_LATE);
+            run_case(n + 0.3, n + 0.3, 0.04 * (n % 3 - 1), n % 4 == 3 ? CORE_EARLY : CORE_LATE);
+            run_case(n + 0.7, n + 0.7, 0.04 * (n % 3 - 1), n % 4 == 1 ? CORE_EARLY : CORE_LATE);
         end
         $display("logic bench: %0d cases, %0d failures so far", cases, failures);
 
         $display("logic bench: nulls on whole codes");
         for (n = 0; n < 64; n++)
-            run_case(real'(n), 0.04 * ((n + 1) % 3 - 1), n % 4 == 2 ? CORE_EARLY : CORE_LATE);
+            run_case(real'(n), real'(n), 0.04 * ((n + 1) % 3 - 1), n % 4 == 2 ? CORE_EARLY : CORE_LATE);
         $display("logic bench: %0d cases, %0d failures so far", cases, failures);
 
         $display("logic bench: nulls beyond both ends");
-        run_case(-0.7, 0.0, CORE_LATE);
-        run_case(-4.0, 0.03, CORE_LATE);
-        run_case(-30.0, -0.03, CORE_EARLY);
-        run_case(63.6, 0.0, CORE_LATE);
-        run_case(64.4, -0.03, CORE_LATE);
-        run_case(71.0, 0.03, CORE_EARLY);
-        run_case(200.0, 0.0, CORE_LATE);
+        run_case(-0.7, -0.7, 0.0, CORE_LATE);
+        run_case(-4.0, -4.0, 0.03, CORE_LATE);
+        run_case(-30.0, -30.0, -0.03, CORE_EARLY);
+        run_case(63.6, 63.6, 0.0, CORE_LATE);
+        run_case(64.4, 64.4, -0.03, CORE_LATE);
+        run_case(71.0, 71.0, 0.03, CORE_EARLY);
+        run_case(200.0, 200.0, 0.0, CORE_LATE);
+
+        // The null moves between the searches as the loop's current changes
+        $display("logic bench: second search across each eight-code boundary");
+        for (b = 8; b < 64; b += 8) begin
+            run_case(b - 0.7, b + 0.3, 0.02, CORE_LATE);
+            run_case(b - 1.3, b + 1.7, -0.02, CORE_EARLY);
+            run_case(b + 0.3, b - 0.7, 0.0, CORE_LATE);
+            run_case(b + 1.7, b - 2.3, 0.02, CORE_LATE);
+        end
+        $display("logic bench: %0d cases, %0d failures so far", cases, failures);
+
+        $display("logic bench: second search at the window's ends and the clamps");
+        run_case(30.3, 37.3, 0.0, CORE_LATE);
+        run_case(30.3, 37.6, 0.0, CORE_LATE);
+        run_case(30.3, 41.0, 0.02, CORE_LATE);
+        run_case(30.3, 22.3, 0.0, CORE_EARLY);
+        run_case(30.3, 21.6, 0.0, CORE_LATE);
+        run_case(30.3, 16.0, -0.02, CORE_LATE);
+        run_case(3.3, -2.0, 0.0, CORE_LATE);
+        run_case(3.3, 14.8, 0.0, CORE_LATE);
+        run_case(3.3, 17.0, 0.02, CORE_LATE);
+        run_case(7.7, 16.4, 0.0, CORE_LATE);
+        run_case(8.7, 0.6, 0.0, CORE_LATE);
+        run_case(8.7, 17.3, 0.0, CORE_EARLY);
+        run_case(55.7, 47.3, 0.0, CORE_LATE);
+        run_case(56.3, 47.6, 0.0, CORE_LATE);
+        run_case(56.7, 48.3, -0.02, CORE_LATE);
+        run_case(60.3, 63.6, 0.0, CORE_LATE);
+        run_case(60.3, 45.0, 0.0, CORE_LATE);
+        run_case(60.3, 70.0, 0.02, CORE_EARLY);
+        run_case(63.6, 62.3, 0.0, CORE_LATE);
+        run_case(0.3, 1.7, 0.0, CORE_LATE);
 
         $display("logic bench: core_ok drops and supply_ok interrupts");
-        run_case(17.3, 0.0, DROP_IN_WAIT);
-        run_case(50.7, 0.02, DROP_IN_WAIT);
-        run_case(9.7, -0.02, DROP_IN_SEARCH);
-        run_case(44.3, 0.0, DROP_IN_SEARCH);
-        run_case(28.3, 0.02, RESET_IN_SEARCH);
-        run_case(35.7, 0.0, RESET_IN_SEARCH);
+        run_case(17.3, 17.3, 0.0, DROP_IN_WAIT);
+        run_case(50.7, 50.7, 0.02, DROP_IN_WAIT);
+        run_case(9.7, 9.7, -0.02, DROP_IN_SEARCH);
+        run_case(44.3, 44.3, 0.0, DROP_IN_SEARCH);
+        run_case(21.3, 25.7, 0.0, DROP_IN_SECOND);
+        run_case(40.7, 36.3, 0.02, DROP_IN_SECOND);
+        run_case(28.3, 28.3, 0.02, RESET_IN_SEARCH);
+        run_case(35.7, 35.7, 0.0, RESET_IN_SEARCH);
 
         reset_controller("after the last case");
 
