@@ -62,8 +62,11 @@ xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.
 * hold-mode load on drain_b
 * While hold is high, drain_b is tied through 1 MOhm to a replica of its own closed-loop
 * level, so the preamplifier settles in under a cycle instead of slewing on the DAC's nanoamperes.
-xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xmref
-xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG matches
+xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1, the same geometry so that narrow-width effects cancel
+* xmrep is wider than xm2_1 because it sits at a VSD of about 0.5 V while xm2
+* sits near 1.1 V. At 12 um the replica was 7 to 10 mV under drain_b's
+* closed-loop level, which biased every held comparison by half a code.
+xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ meets drain_b's closed-loop level within 3 mV at every corner
 xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm sets the preamplifier's gain and its settling in hold
 xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, carries only the microamperes of the 1 MOhm tie
 xsw_rh_n drain_b hold rh_end vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsw_rh_p
