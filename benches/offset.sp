@@ -25,7 +25,7 @@ xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 + v(xdut.x) v(xdut.y) v(xdut.amp_out) v(xdut.pg)
 .control
 
-* Stop the run 5 us after done rises. The stop condition needs a number, so
+* Stop the run 10 us after done rises. The stop condition needs a number, so
 * the run first halts at done and then at the time computed from it.
 stop when v(done) > 0.9
 tran 20n 200u
@@ -35,7 +35,7 @@ if done_time > 199u
   echo "error: done never rose in 200 us"
   quit 1
 end
-let end_time = done_time + 5u
+let end_time = done_time + 10u
 delete all
 stop when time > $&end_time
 resume
@@ -46,11 +46,23 @@ meas tran done_rise when v(done)=half rise=1
 let before_start = hold_rise - 1u
 let after_start = done_rise + 4u
 let after_end = done_rise + 5u
+let later_start = done_rise + 9u
+let later_end = done_rise + 10u
 
 * x minus y, averaged over the last clock period before hold and 5 us after done
 let xy = v(xdut.x) - v(xdut.y)
 meas tran xy_before avg xy from=$&before_start to=$&hold_rise
 meas tran xy_after avg xy from=$&after_start to=$&after_end
+
+* Fail the run if x minus y still moves between 5 and 10 us after done,
+* because then the residual was read before the loop had settled
+meas tran xy_later avg xy from=$&later_start to=$&later_end
+let drift_mv = abs(xy_later - xy_after) * 1e3
+echo "drift_mv = $&drift_mv"
+if drift_mv > 0.1
+  echo "error: x - y moved by $&drift_mv mV between 5 and 10 us after done"
+  quit 1
+end
 let before_mv = xy_before * 1e3
 let residual_mv = abs(xy_after) * 1e3
 echo "before_mv = $&before_mv"
