@@ -26,7 +26,7 @@ for tool in verilator iverilog vvp; do
     command -v "$tool" > /dev/null || fail "$tool not found"
 done
 mkdir -p "$work" || fail "cannot create $work"
-rm -rf "$work/verilator" "$work/icarus"
+rm -rf "$work/verilator" "$work/random_start" "$work/icarus"
 mkdir -p "$work/icarus"
 
 # Build the self-checking bench
@@ -46,6 +46,35 @@ echo "logic: running the bench"
 [ "${PIPESTATUS[0]}" -eq 0 ] || fail "bench run failed, see $work/bench.log"
 cases=$(figure cases "$work/bench.log") || exit 1
 failures=$(figure failures "$work/bench.log") || exit 1
+
+# Build the random-start bench
+# Every flop starts from a seeded random value, which the ngspice d_cosim
+# runs cannot do, because their Verilator shim passes no plusargs to the model.
+echo "logic: building the random-start bench in $work/random_start"
+verilator --binary --timing -j 2 --timescale 1ns/1ps -Wno-ZERODLY --x-initial unique --x-assign unique \
+    --Mdir "$work/random_start" --top-module tb_random_start -o tb \
+    "$rtl" "$benches/amplifier_model.sv" "$benches/tb_random_start.sv" \
+    > "$work/random_start_build.log" 2>&1 \
+    || { tail -n 30 "$work/random_start_build.log" >&2; fail "Verilator build failed, see $work/random_start_build.log"; }
+if grep -q -e '-march=native' "$work/random_start_build.log"; then
+    fail "-march=native reached the compiler, see $work/random_start_build.log"
+fi
+
+# Run it once for each seed and add its cases and failures
+random_cases=0
+random_failures=0
+for seed in 1 2 3 4 5 6 7 8; do
+    echo "logic: random start, seed $seed"
+    log=$work/random_start_$seed.log
+    "$work/random_start/tb" +verilator+rand+reset+2 +verilator+seed+$seed 2>&1 | tee "$log" \
+        | grep --line-buffered -v -E '^random_start_failures = '
+    [ "${PIPESTATUS[0]}" -eq 0 ] || fail "random-start run failed, see $log"
+    line=$(figure random_start_failures "$log") || exit 1
+    random_failures=$(( random_failures + ${line##* } ))
+    random_cases=$(( random_cases + 1 ))
+done
+cases="cases = $(( ${cases##* } + random_cases ))"
+failures="failures = $(( ${failures##* } + random_failures ))"
 
 # Build and run the reset test
 echo "logic: running the Icarus reset test"
