@@ -169,7 +169,8 @@ module tb_junctionref_cal #(
     endfunction
 
     // Check one search: hold, short, strobes and the trial codes
-    task automatic check_pass(input int hold_edge, input int bits, input int base, output logic [5:0] result);
+    task automatic check_pass(input int hold_edge, input int bits, input int period, input int base,
+                              output logic [5:0] result);
         int strobe_edge;
         int strobes;
         int fall;
@@ -178,7 +179,7 @@ module tb_junctionref_cal #(
 
         check(short_at[hold_edge + 1] && !short_at[hold_edge],
               $sformatf("short did not rise one edge after hold at %0d", hold_edge));
-        fall = hold_edge + 3 * bits + 3;
+        fall = hold_edge + period * bits + 3;
         check(!hold_at[fall] && hold_at[fall - 1],
               $sformatf("hold did not fall at edge %0d", fall));
         check(!short_at[fall + 1] && short_at[fall],
@@ -187,12 +188,13 @@ module tb_junctionref_cal #(
         strobes = 0;
         for (int e = hold_edge; e <= fall; e++) begin
             if (strobe_at[e] && !strobe_at[e - 1]) begin
-                check(e == hold_edge + 4 + 3 * strobes,
+                check(e == hold_edge + 1 + period + period * strobes,
                       $sformatf("strobe %0d at edge %0d, hold rose at %0d", strobes, e, hold_edge));
                 check(!strobe_at[e + 1], $sformatf("strobe at edge %0d longer than a cycle", e));
                 check(hold_at[e] && short_at[e], $sformatf("strobe at edge %0d outside hold and short", e));
-                check(trim_at[e - 1] == trim_at[e] && trim_at[e - 2] == trim_at[e],
-                      $sformatf("trial code not steady two cycles before strobe at edge %0d", e));
+                for (int k = 1; k < period; k++)
+                    check(trim_at[e - k] == trim_at[e],
+                          $sformatf("trial code not steady %0d cycles before strobe at edge %0d", period - 1, e));
                 fine = trim_at[e] - 6'(base);
                 low_mask = 6'(('b1 << (bits - strobes)) - 1);
                 check(int'(trim_at[e]) >= base && int'(fine) < (1 << bits)
@@ -235,7 +237,7 @@ module tb_junctionref_cal #(
             #100;
             supply_ok = 1'b1;
             core_ok = 1'b1;
-            wait_edges(30, phase);
+            wait_edges(20, phase);
             check(hold === 1'b1, "no search running before the supply drop");
             supply_ok = 1'b0;
             #10;
@@ -270,7 +272,7 @@ module tb_junctionref_cal #(
             core_ok = 1'b1;
         end
         if (start == DROP_IN_SEARCH || start == DROP_IN_SECOND) begin
-            wait_edges(start == DROP_IN_SEARCH ? 20 : 48, phase);
+            wait_edges(start == DROP_IN_SEARCH ? 20 : 45, phase);
             core_ok = 1'b0;
             wait_edges(5, phase);
             null_code = t;
@@ -339,7 +341,7 @@ module tb_junctionref_cal #(
 
         // Check the first search
         first_expected = nearest_code(t);
-        check_pass(hold_edge, 6, 0, first_code);
+        check_pass(hold_edge, 6, 3, 0, first_code);
         check(int'(first_code) == first_expected,
               $sformatf("first code %0d, expected %0d", first_code, first_expected));
 
@@ -352,7 +354,7 @@ module tb_junctionref_cal #(
 
         // Check the second search and the result
         base = window_base(int'(first_code));
-        check_pass(second_edge, 4, base, final_code);
+        check_pass(second_edge, 4, 3, base, final_code);
         check(done_edge == second_edge + 16,
               $sformatf("done rose at edge %0d, second hold at %0d", done_edge, second_edge));
         check(trim_at[done_edge] == final_code, "code changed as done rose");
