@@ -82,3 +82,18 @@ Hold leaking into pg at fast_hot
 --------------------------------
 
 At fast_hot the power-up never finished. During the search amp_out sits near vdd, and the pfet_01v8_lvt halves of the hold and Miller transmission gates, with their gates at vdd, leaked tens of nanoamperes from it. pg rose by 90 mV during the search, and the open Miller plate charged to 1.3 V, so that the release of hold threw VREF down to 0.77 V, supply_ok fell and the controller started again, every time. Both PMOS halves are now standard-threshold devices, which at pg near 1 V still conduct with their gate at 0.
+
+Trim step wrong at large offsets
+--------------------------------
+
+With -16 mV on the b side of the pair at typical, the single search ended at code 52 where the closed-loop null was at code 54.2, and offsets of 13 to 16 mV at other corners were left with 1.3 to 1.6 mV. The search runs in hold at the uncalibrated current, which differs from the calibrated one by Vos/(VT ln 8). The pair's gm and the DAC unit follow that error in different shares, so the step was wrong by a share that grows with the offset. The controller now releases the loop after the first search, lets it settle for 8 cycles on the first code, and runs a second search of the four low bits over code - 8 to code + 7, clamped to 0 to 63, at the current that the loop will keep. With -16 mV at typical the result is code 54 and 0.054 mV. If you shorten the settling wait, the second search again runs at the wrong current.
+
+Held comparison half a code low
+-------------------------------
+
+With no mismatch the search kept code 30 at typical where the null was at 30.7, which left 0.48 mV. In hold, drain_b is tied through 1 MOhm to the replica level vrep, and vrep sat up to 11.5 mV above drain_b's closed-loop level, depending on the corner. That tie current moved every held null by up to 0.9 of a code, against the intended half step. Part of the error came from replica devices narrower than the stage's, and part from their lower drain voltage (0.5 V against 1.1 V). The replica sink now has the geometry of the second-stage sinks, and the replica PMOS is 13.5 um wide, so vrep is within 3 mV of drain_b at every corner and the residual without mismatch is 0.18 to 0.37 mV over the three corners.
+
+Two-cycle trials restarted the controller at fast_hot
+-----------------------------------------------------
+
+The trials of the first search were shortened to two cycles to save 6 us. With +16 mV at fast_hot, supply_ok fell 1 us after the first release of hold and the controller restarted every 29 us without finishing. The trials are three cycles again.
