@@ -96,4 +96,4 @@ With no mismatch the search kept code 30 at typical where the null was at 30.7, 
 Two-cycle trials restarted the controller at fast_hot
 -----------------------------------------------------
 
-The trials of the first search were shortened to two cycles to save 6 us. With +16 mV at fast_hot, supply_ok fell 1 us after the first release of hold and the controller restarted every 29 us without finishing. The trials are three cycles again.
+The trials of the first search were shortened to two cycles to save 6 us. With +16 mV at fast_hot and the supply detector of that revision, which was referred to VREF, supply_ok fell 1 us after the first release of hold and the controller restarted every 29 us without finishing. The trials are three cycles again.
