@@ -14,39 +14,64 @@ xzero vdd 0 vref_zero ib1_zero ib2_zero lo lo lo lo lo hi lo lo lo
 xfull vdd 0 vref_full ib1_full ib2_full lo lo lo lo lo hi lo lo lo
 + sok_full cok_full cmp_full junctionref_analog
 
+* The same two states with the start-up circuit's pg drivers shifted off by
+* 2 V, a test condition. The macro must leave each state much later without them.
+xzero_alone vdd 0 vref_zero_alone ib1_zero_alone ib2_zero_alone lo lo lo lo lo hi lo lo lo
++ sok_zero_alone cok_zero_alone cmp_zero_alone junctionref_analog
+xfull_alone vdd 0 vref_full_alone ib1_full_alone ib2_full_alone lo lo lo lo lo hi lo lo lo
++ sok_full_alone cok_full_alone cmp_full_alone junctionref_analog
+*@ shift xzero_alone.xstart startup d=pg off
+*@ shift xfull_alone.xstart startup d=pg off
+
 * Clamps hold each pg through the ramp and let go at 1.2 us. Below the PMOS
 * threshold the pg capacitor to vdd keeps xzero's pg at vdd.
 vclamp_p gate_p 0 pwl(0 0 1.2u 0 1.21u {vdd})
 vclamp_n gate_n 0 pwl(0 {vdd} 1.2u {vdd} 1.21u 0)
 xclamp_p xzero.pg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xclamp_n xfull.pg gate_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclamp_p_alone xzero_alone.pg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclamp_n_alone xfull_alone.pg gate_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loads
 cl_zero vref_zero 0 10p
 cl_full vref_full 0 10p
+cl_zero_alone vref_zero_alone 0 10p
+cl_full_alone vref_full_alone 0 10p
 xl1_zero ib1_zero ib1_zero vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2_zero ib2_zero ib2_zero vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl1_full ib1_full ib1_full vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2_full ib2_full ib2_full vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1_zero_alone ib1_zero_alone ib1_zero_alone vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl2_zero_alone ib2_zero_alone ib2_zero_alone vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1_full_alone ib1_full_alone ib1_full_alone vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl2_full_alone ib2_full_alone ib2_full_alone vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .save v(vdd) v(vref_zero) v(vref_full) v(xzero.pg) v(xfull.pg) v(sok_zero) v(cok_zero) v(sok_full) v(cok_full)
++ v(vref_zero_alone) v(vref_full_alone)
 .control
-tran 10n 60u 0 20n
+set num_threads=1
+
+* shift the drivers off
+*@ alter
+
+tran 10n 100u 0 20n
 
 * pg just before the clamps let go
 meas tran pg_zero_held_v find v(xzero.pg) at=1.19u
 meas tran pg_full_held_v find v(xfull.pg) at=1.19u
 
 * detector levels at the end
-meas tran supply_ok_zero_v find v(sok_zero) at=60u
-meas tran core_ok_zero_v find v(cok_zero) at=60u
-meas tran supply_ok_full_v find v(sok_full) at=60u
-meas tran core_ok_full_v find v(cok_full) at=60u
+meas tran supply_ok_zero_v find v(sok_zero) at=100u
+meas tran core_ok_zero_v find v(cok_zero) at=100u
+meas tran supply_ok_full_v find v(sok_full) at=100u
+meas tran core_ok_full_v find v(cok_full) at=100u
 
 set wr_vecnames
 set wr_singlescale
 let vref_zero = v(vref_zero)
 let vref_full = v(vref_full)
-wrdata startup.data vref_zero vref_full
+let vref_zero_alone = v(vref_zero_alone)
+let vref_full_alone = v(vref_full_alone)
+wrdata startup.data vref_zero vref_full vref_zero_alone vref_full_alone
 .endc
 .end

@@ -117,9 +117,38 @@ def test_startup_from_later_start(cli, cases):
 
 def test_startup_never_enters(cli, cases):
     result = cli("startup", cases / "powerup_high_vref.data", "--start", 0)
-    assert result.returncode == 0
+    check_failure(result, "vref ends at 1.3500 V, outside 1.14 to 1.26 V")
+
+
+def test_startup_lead_over_unaided(cli, cases):
+    result = cli("startup", cases / "powerup_rc.data", "--start", 0, "--vector", "vref_full",
+                 "--alone", "vref")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["start_us"] == pytest.approx(RC_FULL_ENTRY_US, rel=1e-3)
+    assert result.figures["lead_us"] == pytest.approx(RC_ENTRY_US - RC_FULL_ENTRY_US, rel=1e-3)
+    assert result.notes == []
+
+
+def test_startup_lead_keeps_its_sign(cli, cases):
+    result = cli("startup", cases / "powerup_rc.data", "--start", 0, "--alone", "vref_full",
+                 "--lead-name", "lead_zero_us")
+    assert result.figures["lead_zero_us"] == pytest.approx(RC_FULL_ENTRY_US - RC_ENTRY_US, rel=1e-3)
+
+
+def test_startup_unaided_never_enters(cli, cases):
+    # vref enters 1.14 V at 9.5 us, vref_alone stays near 0 to the end at 40 us
+    result = cli("startup", cases / "startup_unaided_stuck.data", "--start", 0, "--alone", "vref_alone")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["start_us"] == pytest.approx(9.5, rel=1e-3)
+    assert result.figures["lead_us"] == pytest.approx(30.5, rel=1e-3)
+    assert any("lower bound" in note for note in result.notes)
+
+
+def test_startup_missing_unaided_vector(cli, cases):
+    result = cli("startup", cases / "powerup_rc.data", "--start", 0, "--alone", "vref_alone")
+    assert result.returncode == 1
     assert result.figures == {}
-    assert any("outside 1.14 to 1.26 V" in note for note in result.notes)
+    assert "vref_alone" in result.stderr
 
 
 def test_startup_bad_name(cli, cases):

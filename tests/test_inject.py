@@ -1,0 +1,86 @@
+"""Tests of the threshold-shift bench"""
+
+import sys
+
+import pytest
+
+from conftest import REPOSITORY
+
+sys.path.insert(0, str(REPOSITORY / "benches"))
+
+import inject  # noqa: E402
+
+CASES = REPOSITORY / "tests" / "cases" / "inject"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def alters(netlist, values=None):
+    return inject.alter_lines(read("deck.sp"), [read(netlist)], values or {"$OFFSET": "0.016"})
+
+
+# Devices found by terminal
+
+def test_schematic_gate_and_drain():
+    print("inject: schematic pair, gate_b and drain_b")
+    assert alters("schematic.spice") == [
+        "alter @m.xdut.xpair.xmb_1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.016",
+        "alter @m.xdut.xpair.xmb_2.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.016",
+        "alter @m.xdut.xpair.xp1.msky130_fd_pr__pfet_01v8[delvto] = 0.016",
+        "alter @m.xdut.xpair.xmb_1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 2",
+        "alter @m.xdut.xpair.xmb_2.msky130_fd_pr__nfet_01v8_lvt[delvto] = 2",
+        "alter @m.xdut.xpair.xp1.msky130_fd_pr__pfet_01v8[delvto] = -2",
+    ]
+
+
+def test_extracted_names_and_swapped_source():
+    print("inject: extracted pair, renumbered devices")
+    lines = alters("extracted.spice", {"$OFFSET": "-0.016"})
+    assert lines[:2] == [
+        "alter @m.xdut.xpair.x1.msky130_fd_pr__nfet_01v8_lvt[delvto] = -0.016",
+        "alter @m.xdut.xpair.m2[delvto] = -0.016",
+    ]
+    assert all("x3" not in line and "x0" not in line for line in lines[:2])
+
+
+# Decks and netlists that cannot be used
+
+def test_missing_cell():
+    with pytest.raises(inject.InjectError, match="no subcircuit pair"):
+        inject.alter_lines(read("deck.sp"), ["* empty\n"], {"$OFFSET": "0.016"})
+
+
+def test_no_device_on_the_net():
+    deck = "*@ shift xdut.xpair pair g=nowhere 0.016\n"
+    with pytest.raises(inject.InjectError, match="no MOSFET of pair has its g terminal on nowhere"):
+        inject.alter_lines(deck, [read("schematic.spice")], {})
+
+
+def test_garbled_directive():
+    deck = "*@ shift xdut.xpair pair gate_b 0.016\n"
+    with pytest.raises(inject.InjectError, match="cannot read the directive"):
+        inject.alter_lines(deck, [read("schematic.spice")], {})
+
+
+def test_value_not_a_number():
+    with pytest.raises(inject.InjectError, match="neither a number nor 'off'"):
+        alters("schematic.spice", {"$OFFSET": "sixteen"})
+
+
+def test_deck_without_marker():
+    with pytest.raises(inject.InjectError, match="exactly once"):
+        inject.build_deck(read("deck.sp").replace("*@ alter", ""), "", [])
+
+
+def test_cell_without_ends():
+    with pytest.raises(inject.InjectError, match="no .ends"):
+        inject.subcircuit(".subckt pair a b\nxm a b a a sky130_fd_pr__nfet_01v8 w=1 l=1\n", "pair")
+
+
+def test_runs_from_values():
+    assert inject.parse_values(["OFFSET=0.016,-0.016"]) == [
+        ("OFFSET0.016", {"$OFFSET": "0.016"}), ("OFFSET-0.016", {"$OFFSET": "-0.016"})]
+    with pytest.raises(inject.InjectError, match="is not NAME=V1,V2"):
+        inject.parse_values(["OFFSET"])
