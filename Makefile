@@ -9,6 +9,7 @@ PYTHON ?= python3
 TYPICAL_VDD := 1.8
 RUN := $(BUILD)/run
 RAMP := $(BUILD)/ramp_1ms
+RAMP_CORNERS := tt=1.8 slow_cold=1.62 fast_hot=1.98
 
 .PHONY: cosim cosim-smoke logic run test ramp-1ms
 
@@ -65,5 +66,5 @@ ramp-1ms: cosim
 		$(CONFIG) $(RAMP).sp 'python3 -m measure.powerup $$SIGNOFF_DIR/ramp_1ms.data --start 0 --vdd $$SIGNOFF_VDD' \
 		> $(RAMP).toml
 	$(PYTHON) tools/record_ramp.py --config $(RAMP).toml --build $(RAMP) \
-		--output runs/ramp_1ms.txt --vdd $(TYPICAL_VDD) \
+		--output runs/ramp_1ms.txt $(foreach corner,$(RAMP_CORNERS),--corner $(corner)) \
 		--make-command "make ramp-1ms CONFIG=$(CONFIG)"

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bgr_core", "error_amp", "bias", "startup", "comparator"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|^undefined parameter|too (few|many) parameters|"
-                   r"no such (device|parameter)|could not find", re.I)
+                   r"no such (device|parameter)|could not find|cannot open shared library|failed to load", re.I)
 DIRECTIVE = re.compile(r"^\*@\s*shift\s+(\S+)\s+(\S+)\s+([dgsb])=(\S+)\s+(\S+)\s*$", re.I)
 MARKER = "*@ alter"
 TOP = ".include $ROOT/cells/junctionref_analog.spice\n"
@@ -167,10 +167,26 @@ def build_deck(deck, include_text, alters):
     return deck.replace("$ROOT", str(ROOT))
 
 
+def local_includes(folder, deck):
+    """Copy each included project file that names $ROOT into the run folder, with the path filled in."""
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip('"'))
+            if path.is_file() and ROOT in path.resolve().parents:
+                text = path.read_text()
+                if "$ROOT" in text:
+                    (folder / path.name).write_text(text.replace("$ROOT", str(ROOT)))
+                    line = f'.include "{path.name}"'
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(folder, deck):
     """Run one deck and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
+    (folder / "run.sp").write_text(local_includes(folder, deck))
     log = folder / "run.log"
     with open(log, "w", encoding="utf-8") as handle:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,

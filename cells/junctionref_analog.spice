@@ -9,7 +9,7 @@ xamp vdd vss x y gate_a gate_b drain_a drain_b tail pg amp_out iref_amp iref_tri
 xbias vdd vss pg x y vref iref_amp iref_trim ibias1 ibias2 bias
 
 * start-up and comparator
-xstart vdd vss pg vref supply_ok_a core_ok_a startup
+xstart vdd vss pg supply_ok_a core_ok_a startup
 xcmp vdd vss amp_out pg strobe_a cmp_a comparator
 
 * controller level buffers in

@@ -116,6 +116,40 @@ def test_done_point_on_ramp():
     assert point["vdd_at_done_v"] == pytest.approx(1.62, abs=2e-3)
 
 
+def test_done_point_counts_rises():
+    time = np.linspace(0, 1e-4, 11)
+    done = np.array([0, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 0, 1.8, 1.8])
+    assert record_ramp.done_point(time, done, None, 1.8)["done_rises"] == 3
+
+
+def ramp_runs(ramp_figures, short_figures):
+    ramp = record_ramp.Run("1 ms", "ramp_1ms", "ramp_1ms.data", pathlib.Path("absent"), "slow_cold")
+    short = record_ramp.Run("1 us", "powerup", "powerup.data", pathlib.Path("absent"), "slow_cold")
+    ramp.figures.update(ramp_figures)
+    short.figures.update(short_figures)
+    return ramp, short
+
+
+def test_ramp_checks_pass():
+    ramp, short = ramp_runs({"done_rises": 1, "vdd_at_done_v": 1.52, "vref_v": 1.2301}, {"vref_v": 1.2290})
+    assert record_ramp.checks(ramp, short) == []
+
+
+def test_ramp_checks_fail_on_each_count():
+    ramp, short = ramp_runs({"done_rises": 2, "vdd_at_done_v": 1.21, "vref_v": 1.2330}, {"vref_v": 1.2290})
+    failed = record_ramp.checks(ramp, short)
+    assert failed[0] == "done rose 2 times on the 1 ms ramp, not once"
+    assert "done rose at 1.210 V, under the lowest trip of 1.45 V" == failed[1]
+    assert "differs from the 1 us one by 4.0 mV" in failed[2]
+
+
+def test_ramp_checks_vref_both_ways():
+    ramp, short = ramp_runs({"vref_v": 1.2290}, {"vref_v": 1.2330})
+    assert "by 4.0 mV" in record_ramp.checks(ramp, short)[0]
+    ramp, short = ramp_runs({"vref_v": 1.2305}, {"vref_v": 1.2290})
+    assert record_ramp.checks(ramp, short) == []
+
+
 def test_done_point_never_rose():
     time = np.linspace(0, 1e-4, 11)
     assert record_ramp.done_point(time, np.full(11, 0.8), None, 1.8) == {}

@@ -18,12 +18,19 @@ TAIL_LINES = 15
 SIM_STATUS = {1: "a failed run or an unmet row", 2: "a configuration that cannot be read"}
 
 
+# done must rise at or above the lowest falling trip that the trip rows allow,
+# and the 1 ms VREF must end within the settling band of the 1 us one
+LOWEST_TRIP_V = 1.45
+VREF_BAND_MV = 2.0
+
+
 class Run:
-    def __init__(self, label, bench, data, folder):
+    def __init__(self, label, bench, data, folder, corner="tt"):
         self.label = label
         self.bench = bench
         self.data = data
         self.folder = folder
+        self.corner = corner
         self.figures = {}
         self.notes = []
         self.problems = []
@@ -56,7 +63,8 @@ def done_point(time, done, supply, vdd):
     high = np.flatnonzero(done > vdd / 2)
     if not high.size:
         return {}
-    point = {"done_us": time[high[0]] * 1e6}
+    rises = np.count_nonzero(~(done[:-1] > vdd / 2) & (done[1:] > vdd / 2)) + int(done[0] > vdd / 2)
+    point = {"done_us": time[high[0]] * 1e6, "done_rises": rises}
     if supply is not None:
         point["vdd_at_done_v"] = supply[high[0]]
     return point
@@ -64,7 +72,7 @@ def done_point(time, done, supply, vdd):
 
 def read_results(run, vdd):
     """Take code, final VREF, settle time and the supply at done from the run folder."""
-    folder = run.folder / "spec" / run.bench / "tt"
+    folder = run.folder / "spec" / run.bench / run.corner
     try:
         run_figures, _ = read_figures(folder / "run.log")
         run.figures["code"] = single(run_figures, "code", folder / "run.log")
@@ -103,7 +111,7 @@ def same_cells(runs):
     """Return a problem when the runs did not simulate the same cells."""
     texts = set()
     for run in runs:
-        path = run.folder / "spec" / run.bench / "tt" / "cells.spice"
+        path = run.folder / "spec" / run.bench / run.corner / "cells.spice"
         if not path.is_file():
             return [f"{path}: no such file, so the two runs cannot be shown to share their cells"]
         # Drop the title line, which names the bench
@@ -134,30 +142,37 @@ def cell(run, name, digits):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def write_record(path, job, runs, make_command, config, revision):
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+def checks(ramp, short):
+    """Return the failed checks of a 1 ms ramp against its 1 us ramp."""
+    failed = []
+    rises = ramp.figures.get("done_rises")
+    if rises is not None and rises != 1:
+        failed.append(f"done rose {rises:.0f} times on the 1 ms ramp, not once")
+    supply = ramp.figures.get("vdd_at_done_v")
+    if supply is not None and supply < LOWEST_TRIP_V:
+        failed.append(f"done rose at {supply:.3f} V, under the lowest trip of {LOWEST_TRIP_V} V")
+    if "vref_v" in ramp.figures and "vref_v" in short.figures:
+        difference = abs(ramp.figures["vref_v"] - short.figures["vref_v"]) * 1e3
+        if difference > VREF_BAND_MV:
+            failed.append(f"the final VREF differs from the 1 us one by {difference:.1f} mV,"
+                          f" more than {VREF_BAND_MV:g} mV")
+    return failed
+
+
+def corner_lines(title, job, runs):
+    """Return the table and the notes of one corner."""
     lines = [
-        "1 ms supply ramp against the 1 us ramp, typical corner (tt, 1.8 V, 27 C)",
+        title,
         "",
-        "The figures come from the schematic on transistors: every analog block is",
-        "simulated as kit transistors in ngspice, and the calibration controller runs",
-        "through d_cosim. Both benches ran in one signoff sim command, so they share one",
-        "copy of the cells. They were made by these commands, from the project root:",
-        "",
-        f"    {make_command}",
         f"    {shlex.join(job.command)}",
         "",
-        f"Date: {date}",
-        f"Configuration: {config}",
-        f"Revision at the start: {revision}",
-        "",
-        "| Supply ramp | Code | Final VREF (V) | Settled (us after ramp start) | done (us) | VDD at done (V) |",
-        "|---|---|---|---|---|---|",
+        "| Supply ramp | Code | Final VREF (V) | Settled (us after ramp start) | done (us) | VDD at done (V) | done rises |",
+        "|---|---|---|---|---|---|---|",
     ]
     for run in runs:
         lines.append(
             f"| {run.label} | {cell(run, 'code', 0)} | {cell(run, 'vref_v', 4)} | {cell(run, 'settle_us', 1)}"
-            f" | {cell(run, 'done_us', 1)} | {cell(run, 'vdd_at_done_v', 3)} |"
+            f" | {cell(run, 'done_us', 1)} | {cell(run, 'vdd_at_done_v', 3)} | {cell(run, 'done_rises', 0)} |"
         )
     ramp, short = runs
     if "code" in ramp.figures and "code" in short.figures:
@@ -178,9 +193,37 @@ def write_record(path, job, runs, make_command, config, revision):
     if (job.problems or any(run.problems for run in runs)) and job.output:
         lines += ["Last lines of its output:"]
         lines += [f"    {line}" for line in job.output.splitlines()[-TAIL_LINES:]]
+    return lines
 
+
+def write_corners(path, results, make_command, config, revision):
+    """Write the record of one or more corners; results holds (title, job, runs)."""
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [
+        "1 ms supply ramp against the 1 us ramp",
+        "",
+        "The figures come from the schematic on transistors: every analog block is",
+        "simulated as kit transistors in ngspice, and the calibration controller runs",
+        "through d_cosim. At each corner both benches ran in one signoff sim command, so",
+        "they share one copy of the cells. On the 1 ms ramp done must rise exactly once,",
+        f"at {LOWEST_TRIP_V} V or more, and VREF must end within {VREF_BAND_MV:g} mV of the 1 us result.",
+        "The record was made by this command, from the project root:",
+        "",
+        f"    {make_command}",
+        "",
+        f"Date: {date}",
+        f"Configuration: {config}",
+        f"Revision at the start: {revision}",
+    ]
+    for title, job, runs in results:
+        lines += [""] + corner_lines(title, job, runs)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+def write_record(path, job, runs, make_command, config, revision):
+    """Write the record of the typical corner alone."""
+    write_corners(path, [("Typical corner (tt, 1.8 V, 27 C)", job, runs)], make_command, config, revision)
 
 
 def main(argv):
@@ -188,27 +231,40 @@ def main(argv):
     parser.add_argument("--config", required=True, help="signoff configuration with the ramp_1ms and powerup benches")
     parser.add_argument("--build", type=pathlib.Path, required=True, help="folder for the run folders")
     parser.add_argument("--output", type=pathlib.Path, required=True, help="record to write")
-    parser.add_argument("--vdd", type=float, required=True, help="typical supply (V)")
+    parser.add_argument("--corner", action="append", required=True,
+                        help="NAME=VDD, a corner and its supply (V); repeat for more corners")
     parser.add_argument("--make-command", required=True, help="command line that started this record")
     args = parser.parse_args(argv)
+    corners = []
+    for item in args.corner:
+        name, _, vdd = item.partition("=")
+        try:
+            corners.append((name, float(vdd)))
+        except ValueError:
+            parser.error(f"--corner {item} is not NAME=VDD")
 
-    # Run the long ramp and the 1 us ramp on one copy of the cells
+    # Run the long ramp and the 1 us ramp on one copy of the cells, a corner at a time
     revision_at_start = revision()
-    command = ["signoff", "sim", args.config, "ramp_1ms", "powerup", "--corner", "tt",
-               "-j", "1", "--out", str(args.build)]
-    job = Job(command, ROOT / args.build)
-    simulate(job)
-    runs = [Run("1 ms", "ramp_1ms", "ramp_1ms.data", job.folder),
-            Run("1 us", "powerup", "powerup.data", job.folder)]
-    for run in runs:
-        read_results(run, args.vdd)
-    job.problems += same_cells(runs)
+    results = []
+    failed = False
+    for name, vdd in corners:
+        command = ["signoff", "sim", args.config, "ramp_1ms", "powerup", "--corner", name,
+                   "-j", "1", "--out", str(args.build / name)]
+        job = Job(command, ROOT / args.build / name)
+        simulate(job)
+        runs = [Run("1 ms", "ramp_1ms", "ramp_1ms.data", job.folder, name),
+                Run("1 us", "powerup", "powerup.data", job.folder, name)]
+        for run in runs:
+            read_results(run, vdd)
+        job.problems += same_cells(runs) + checks(*runs)
+        results.append((f"Corner {name} ({vdd:g} V)", job, runs))
+        failed = failed or bool(job.problems or any(run.problems for run in runs))
 
     # Write the record, failures included
-    write_record(ROOT / args.output, job, runs, args.make_command, args.config, revision_at_start)
+    write_corners(ROOT / args.output, results, args.make_command, args.config, revision_at_start)
     print((ROOT / args.output).read_text(encoding="utf-8"), end="")
     print(f"{PROGRAM}: wrote {args.output}")
-    if job.problems or any(run.problems for run in runs):
+    if failed:
         print(f"{PROGRAM}: error: the record lists failures, see {args.output}", file=sys.stderr)
         return 1
     return 0
