@@ -33,7 +33,7 @@ xdb_pn pb nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 xdb_p pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS line for the pg followers
 
 * supply divider with hysteresis
-* The rising trip is near 1.56 V and the falling trip near 1.52 V. Their tempco is
+* The rising trip is near 1.55 V and the falling trip near 1.51 V. Their tempco is
 * nulled on vdd, not on the tap, because the branch current also flows in xr_top.
 xr_hys vdd div_h vss sky130_fd_pr__res_high_po w=0.35 l=13.6 $ 13.3 kOhm of hysteresis at the vdd end
 xr_top div_h tap vss sky130_fd_pr__res_high_po w=0.35 l=128.5 $ 126 kOhm
@@ -46,7 +46,7 @@ xhys div_h det_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40
 xrd1 tap d1 vss sky130_fd_pr__res_high_po w=0.35 l=892.5 $ Rd, 875 kOhm
 xrd2 tap d2a vss sky130_fd_pr__res_high_po w=0.35 l=892.5 $ matched to xrd1
 xr5 d2a d2 vss sky130_fd_pr__res_high_po w=0.35 l=102 $ R5, 100 kOhm
-xqd1 vss vss d1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd1 vss vss d1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit, apart from the core's array
 
 * eight units for the 8:1 emitter ratio
 xqd2_1 vss vss d2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -106,6 +106,8 @@ xp2_f p2_m pc_f p2_tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 xp2_p pg_out pc_p p2_tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xp2_f
 xp2_lf p2_m p2_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xd2_la
 xp2_lp pg_out p2_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=8 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ 10% narrower than xp2_lf
+
+* pg_ok
 xpg_np pg_n pg_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xpg_nn pg_n pg_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xpg_ip pg_ok pg_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter

@@ -84,3 +84,16 @@ def test_runs_from_values():
         ("OFFSET0.016", {"$OFFSET": "0.016"}), ("OFFSET-0.016", {"$OFFSET": "-0.016"})]
     with pytest.raises(inject.InjectError, match="is not NAME=V1,V2"):
         inject.parse_values(["OFFSET"])
+
+
+# Included files that name the project root
+
+def test_included_file_gets_the_root(tmp_path):
+    stub = CASES / "controller_stub.spice"
+    deck = f"title\n.include {stub}\n.include /nowhere/other.spice\n.end\n"
+    text = inject.local_includes(tmp_path, deck)
+    assert '.include "controller_stub.spice"' in text
+    assert ".include /nowhere/other.spice" in text
+    copied = (tmp_path / "controller_stub.spice").read_text()
+    assert "$ROOT" not in copied
+    assert f'simulation="{REPOSITORY}/build/cosim/stub.so"' in copied

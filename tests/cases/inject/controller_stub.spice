@@ -1,0 +1,2 @@
+* controller stand-in that names the project root
+.model cal_model d_cosim simulation="$ROOT/build/cosim/stub.so"
