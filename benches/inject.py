@@ -118,7 +118,11 @@ def alter_lines(deck, sources, values):
         if not paths:
             raise InjectError(f"no MOSFET of {cell} has its {terminal} terminal on {net}")
         for device, is_pmos in paths:
-            lines.append(f"alter @{device}[delvto] = {shift_value(value, is_pmos, values):g}")
+            # Add to the device's own delvto, since a corner or a mismatch draw may already set one
+            index = len(lines) // 3
+            lines += [f"let shift_{index} = @{device}[delvto] + {shift_value(value, is_pmos, values):g}",
+                      f"alter @{device}[delvto] = shift_{index}",
+                      f"print @{device}[delvto]"]
     if not lines:
         raise InjectError("the deck has no shift directive")
     return lines
@@ -232,8 +236,8 @@ def main(argv=None):
             # Find the devices and write the deck
             alters = alter_lines(deck, sources, values)
             print(f"{PROGRAM}: {label} at {os.environ.get('SIGNOFF_CORNER', '?')}, "
-                  f"{len(alters)} devices shifted", flush=True)
-            for line in alters:
+                  f"{len(alters) // 3} devices shifted", flush=True)
+            for line in alters[::3]:
                 print(f"{PROGRAM}: {line}", flush=True)
 
             # Simulate and pass on the figures

@@ -23,26 +23,43 @@ def alters(netlist, values=None):
 
 # Devices found by terminal
 
+def shifts(lines):
+    """Return (device, shift) from the groups of three lines that alter_lines writes."""
+    found = []
+    for first, second, third in zip(lines[::3], lines[1::3], lines[2::3]):
+        device = first.split(" = ")[1].split("[")[0]
+        assert second == f"alter {device}[delvto] = {first.split()[1]}"
+        assert third == f"print {device}[delvto]"
+        found.append((device, first.split(" + ")[1]))
+    return found
+
+
 def test_schematic_gate_and_drain():
     print("inject: schematic pair, gate_b and drain_b")
-    assert alters("schematic.spice") == [
-        "alter @m.xdut.xpair.xmb_1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.016",
-        "alter @m.xdut.xpair.xmb_2.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.016",
-        "alter @m.xdut.xpair.xp1.msky130_fd_pr__pfet_01v8[delvto] = 0.016",
-        "alter @m.xdut.xpair.xmb_1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 2",
-        "alter @m.xdut.xpair.xmb_2.msky130_fd_pr__nfet_01v8_lvt[delvto] = 2",
-        "alter @m.xdut.xpair.xp1.msky130_fd_pr__pfet_01v8[delvto] = -2",
+    assert shifts(alters("schematic.spice")) == [
+        ("@m.xdut.xpair.xmb_1.msky130_fd_pr__nfet_01v8_lvt", "0.016"),
+        ("@m.xdut.xpair.xmb_2.msky130_fd_pr__nfet_01v8_lvt", "0.016"),
+        ("@m.xdut.xpair.xp1.msky130_fd_pr__pfet_01v8", "0.016"),
+        ("@m.xdut.xpair.xmb_1.msky130_fd_pr__nfet_01v8_lvt", "2"),
+        ("@m.xdut.xpair.xmb_2.msky130_fd_pr__nfet_01v8_lvt", "2"),
+        ("@m.xdut.xpair.xp1.msky130_fd_pr__pfet_01v8", "-2"),
     ]
+
+
+def test_shift_adds_to_the_device_value():
+    lines = alters("schematic.spice")
+    assert lines[0] == "let shift_0 = @m.xdut.xpair.xmb_1.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.016"
+    assert lines[4] == "alter @m.xdut.xpair.xmb_2.msky130_fd_pr__nfet_01v8_lvt[delvto] = shift_1"
 
 
 def test_extracted_names_and_swapped_source():
     print("inject: extracted pair, renumbered devices")
-    lines = alters("extracted.spice", {"$OFFSET": "-0.016"})
-    assert lines[:2] == [
-        "alter @m.xdut.xpair.x1.msky130_fd_pr__nfet_01v8_lvt[delvto] = -0.016",
-        "alter @m.xdut.xpair.m2[delvto] = -0.016",
+    found = shifts(alters("extracted.spice", {"$OFFSET": "-0.016"}))
+    assert found[:2] == [
+        ("@m.xdut.xpair.x1.msky130_fd_pr__nfet_01v8_lvt", "-0.016"),
+        ("@m.xdut.xpair.m2", "-0.016"),
     ]
-    assert all("x3" not in line and "x0" not in line for line in lines[:2])
+    assert all("x3" not in device and "x0" not in device for device, _ in found[:2])
 
 
 # Decks and netlists that cannot be used
