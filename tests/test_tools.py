@@ -150,6 +150,27 @@ def test_ramp_checks_vref_both_ways():
     assert record_ramp.checks(ramp, short) == []
 
 
+def test_rows_of_other_corners_are_excused(tmp_path):
+    job = record_ramp.Job(["signoff", "sim"], tmp_path)
+    job.status = 1
+    job.output = "row powerup_settle, met on the schematic\nrow bias_typical, missed on the schematic: 3.5 uA"
+    job.problems.append("signoff sim exited with 1 (a failed run or an unmet row)")
+    record_ramp.excuse_other_corners(job, "signoff/junctionref.toml", "slow_cold")
+    assert job.problems == []
+    assert "bias_typical" in job.notes[0]
+
+
+def test_missed_row_of_this_corner_stays_a_failure(tmp_path):
+    job = record_ramp.Job(["signoff", "sim"], tmp_path)
+    job.status = 1
+    job.output = "row powerup_settle, missed on the schematic: 120 us\nrow bias_typical, missed on the schematic"
+    job.problems.append("signoff sim exited with 1 (a failed run or an unmet row)")
+    record_ramp.excuse_other_corners(job, "signoff/junctionref.toml", "slow_cold")
+    assert len(job.problems) == 1
+    record_ramp.excuse_other_corners(job, "signoff/junctionref.toml", "tt")
+    assert len(job.problems) == 1
+
+
 def test_done_point_never_rose():
     time = np.linspace(0, 1e-4, 11)
     assert record_ramp.done_point(time, np.full(11, 0.8), None, 1.8) == {}

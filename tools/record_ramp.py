@@ -3,10 +3,12 @@
 import argparse
 import datetime
 import pathlib
+import re
 import shlex
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -43,6 +45,31 @@ class Job:
         self.status = None
         self.output = ""
         self.problems = []
+        self.notes = []
+
+
+def rows_elsewhere(config, corner):
+    """Return the rows of a configuration and its includes that are not judged at this corner."""
+    names = set()
+    pending = [ROOT / config]
+    while pending:
+        path = pending.pop()
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+        include = data.get("include", [])
+        pending += [ROOT / item for item in ([include] if isinstance(include, str) else include)]
+        for row in data.get("spec", []):
+            if "corners" in row and corner not in row["corners"]:
+                names.add(row["name"])
+    return names
+
+
+def excuse_other_corners(job, config, corner):
+    """Drop the failure of signoff sim when it only missed rows meant for other corners."""
+    missed = re.findall(r"^row (\S+), (?:missed|not measured)", job.output, re.M)
+    elsewhere = rows_elsewhere(config, corner)
+    if job.status == 1 and missed and all(name in elsewhere for name in missed):
+        job.problems = [problem for problem in job.problems if not problem.startswith("signoff sim exited")]
+        job.notes.append(f"signoff sim exited with 1 only for rows judged at other corners: {', '.join(missed)}")
 
 
 def simulate(job):
@@ -188,6 +215,8 @@ def corner_lines(title, job, runs):
             lines += ["", f"{run.label} ramp ({run.bench}):"]
             lines += [f"    {note}" for note in run.notes]
             lines += [f"    failed: {problem}" for problem in run.problems]
+    if job.notes:
+        lines += [""] + [f"Note: {note}" for note in job.notes]
     if job.problems:
         lines += [""] + [f"Failed: {problem}" for problem in job.problems]
     if (job.problems or any(run.problems for run in runs)) and job.output:
@@ -252,6 +281,7 @@ def main(argv):
                    "-j", "1", "--out", str(args.build / name)]
         job = Job(command, ROOT / args.build / name)
         simulate(job)
+        excuse_other_corners(job, args.config, name)
         runs = [Run("1 ms", "ramp_1ms", "ramp_1ms.data", job.folder, name),
                 Run("1 us", "powerup", "powerup.data", job.folder, name)]
         for run in runs:
