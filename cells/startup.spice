@@ -10,9 +10,10 @@ xkick_n kick lo_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=
 xpull pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the amplifier's pull-up
 
 * high-current sense
-* an eighth of a bank unit into 440 kOhm trips near three times the nominal current
+* an eighth of a bank unit into 330 kOhm trips near four times the nominal current, clear
+* of the loop's own current with 16 mV of offset at ff and 125 C
 xs_hi hi_s pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=3 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ eighth unit
-xr_hi hi_s vss vss sky130_fd_pr__res_high_po w=0.35 l=450 $ 440 kOhm
+xr_hi hi_s vss vss sky130_fd_pr__res_high_po w=0.35 l=337 $ 330 kOhm
 xhi_n_p hi_n hi_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crowbar current while hi_s moves slowly
 xhi_n_n hi_n hi_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhi_n_p
 xpush pg hi_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the full-current state
