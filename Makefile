@@ -11,6 +11,7 @@ RUN := $(BUILD)/run
 RAMP := $(BUILD)/ramp_1ms
 GDS := $(BUILD)/gds
 PYTHON_EXE ?= /opt/eda/bin/python3
+RAMP_CORNERS := tt=1.8 slow_cold=1.62 fast_hot=1.98
 
 .PHONY: cosim cosim-smoke logic run test ramp-1ms crossings layout layout-plot
 
@@ -67,7 +68,7 @@ ramp-1ms: cosim layout
 		$(CONFIG) $(RAMP).sp 'python3 -m measure.powerup $$SIGNOFF_DIR/ramp_1ms.data --start 0 --vdd $$SIGNOFF_VDD' \
 		> $(RAMP).toml
 	$(PYTHON) tools/record_ramp.py --config $(RAMP).toml --build $(RAMP) \
-		--output runs/ramp_1ms.txt --vdd $(TYPICAL_VDD) \
+		--output runs/ramp_1ms.txt $(foreach corner,$(RAMP_CORNERS),--corner $(corner)) \
 		--make-command "make ramp-1ms CONFIG=$(CONFIG)"
 
 # Run the shortest bench of each block at the crossings and record them
