@@ -16,7 +16,7 @@ With a Middlebrook probe at pg the loop showed a phase of -190 degrees at its 1 
 Relaxation between start-up kick and amplifier
 ----------------------------------------------
 
-After the hold-mode changes the core oscillated at typical and at slow_cold with pg between 0.58 and 0.97 V and the start-up kick firing every 2.5 us. The tail of the input pair was mirrored only from pg, so at low bank current the first stage carried a few hundred nanoamperes, could not follow the kick, and the Miller capacitor, dragged down by the kick, pushed pg back up. The fix was a 0.5 uA tail floor from the sink reference, which keeps the pair working at any pg. The floor is now a 0.25 uA VGS/R source of its own into the tail mirror's reference (see "Trim correction growing with temperature"). Note that the floor alone can lift the core out of the zero-current state, because it starts the first stage while pg is high, so the startup bench must show the kick acting and not only VREF reaching its window.
+After the hold-mode changes the core oscillated at typical and at slow_cold with pg between 0.58 and 0.97 V and the start-up kick firing every 2.5 us. The tail of the input pair was mirrored only from pg, so at low bank current the first stage carried a few hundred nanoamperes, could not follow the kick, and the Miller capacitor, dragged down by the kick, pushed pg back up. The fix was a 0.5 uA tail floor from the sink reference, which keeps the pair working at any pg. The floor is now a 0.25 uA VGS/R source of its own into the tail mirror's reference (see "Trim correction growing with temperature"). Note that the floor alone lifts the core out of the zero-current state at typical and fast_hot (in about 45 us at typical), and the amplifier leaves the full-current state on its own, so VREF reaching its window proves nothing about the start-up circuit. Only at slow_cold is the zero-current state stable without the kick. The startup bench therefore runs a second macro with the kick and push drivers shifted off, and its rows require the drivers to leave each state sooner.
 
 Hold switch as a resistor at high pg
 ------------------------------------
@@ -97,3 +97,38 @@ Two-cycle trials restarted the controller at fast_hot
 -----------------------------------------------------
 
 The trials of the first search were shortened to two cycles to save 6 us. With +16 mV at fast_hot and the supply detector of that revision, which was referred to VREF, supply_ok fell 1 us after the first release of hold and the controller restarted every 29 us without finishing. The trials are three cycles again.
+
+Detector low level read by a moving threshold
+---------------------------------------------
+
+At ff, 1.62 V and 125 C (res and cap low) supply_ok never rose. The first detector's pair output sat at 0.652 V, its tail voltage plus a little, and the inverter after it read that as high at this corner. The detector's comparator now has a second stage that swings rail to rail into the inverters, and the part calibrates at that corner with +16 and -16 mV of pair offset.
+
+Detector referred to VREF
+-------------------------
+
+The first detector compared a share of vdd with VREF, which carries the uncalibrated offset times the core's gain of about 9.9. With +12 or +16 mV of offset at slow_cold supply_ok never rose, and on a slow ramp at slow_cold the collapsed VREF let supply_ok pass at 1.135 V, so a whole search ran with pg at ground. The threshold now comes from the start-up block's own PNP pair (one unit against eight, with its own resistors), and the rising trip is 1.55 to 1.56 V at every corner without mismatch. supply_ok also needs the core current inside its window and pg above its floor. If you move the divider, keep the falling trip above 1.45 V over mismatch, since calibration stops working between 1.35 and 1.40 V.
+
+Hysteresis switch across the wrong resistor
+-------------------------------------------
+
+The hysteresis switch of the first detector shorted the top resistor of the divider instead of the hysteresis segment, so the falling trip was near 1.29 V instead of 1.45 V. The hysteresis resistor is now at the vdd end with a w=20 switch, whose on-resistance stays under a twentieth of it at ss and -40 C, and the hysteresis is 42 to 47 mV.
+
+Detector comparator collapsed at low supply
+-------------------------------------------
+
+A first version of the new comparator with PMOS mirror loads read det_hi high from 1.04 to 1.19 V at slow_cold, because both drains fell to the tail when the stage ran out of headroom. Resistor loads, and a second stage whose output falls when it runs out of headroom, keep det_hi low there.
+
+Injected offset replaced the corner's own threshold shift
+---------------------------------------------------------
+
+The kit sets an instance delvto of +20.3 mV at ss and -20.3 mV at ff on nfet_01v8_lvt. A plain ``alter`` of delvto to 0.016 replaced that value, so the shift at slow_cold was -4.3 mV instead of +16 mV. The offset benches now add the shift to the device's own value.
+
+High-current sense inside the loop's own current
+------------------------------------------------
+
+At ff and 125 C with +16 mV of offset the loop legitimately runs about 12 uA a branch before calibration. The high-current sense then pushed pg against the amplifier, the two oscillated with a period of about 0.2 us, and calibration never ran. The sense resistor is now 330 kOhm, so the push trips near four times the nominal current.
+
+DC sweeps lose the detector's hysteresis under signoff
+------------------------------------------------------
+
+signoff's start-up file sets ngbehavior=hsa, and under it a falling DC sweep of the detector gave the same trip as the rising one (1.561 V, against 1.519 V in a plain ngspice run). The detector and trip benches use slow transient ramps instead.
