@@ -20,7 +20,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - 2
      - On a 1 ms ramp the search ran near VDD = 1.0 V, where the first stage has no headroom, and kept an arbitrary code.
      - fatal
-     - Supply detector in the startup block holds supply_ok low below 1.50 V with 50 mV of hysteresis.
+     - Supply detector in the startup block holds supply_ok low below its rising trip. The first detector, referred to VREF, failed the later cases D1 to D3 and was replaced by one with a threshold of its own (see the detector review below).
      - ``make ramp-1ms``, recorded in ``runs/ramp_1ms.txt`` beside the 1 us result
    * - 3
      - A half-step cell that added half a step returned floor(t - 1/2), a residual of up to 1.04 mV at fast_hot.
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - 6
      - The search runs at the uncalibrated current while the DAC unit is temperature-independent, which left 1.1 mV after release for a 9 mV seed at slow_cold.
      - serious
-     - DAC unit current from the trim reference (PTAT plus VGS/R). The second search of the three LSBs is not built.
+     - DAC unit current from the trim reference (PTAT plus VGS/R), and a second search over code - 8 to code + 7 at the settled loop (case C6).
      - trim bench (trim_range); offset bench over 20 seeds (offset_residual)
    * - 7
      - Branch c had only 70 mV above VDSsat at 1.62 V, which gave about 23 dB of PSRR and an 84 ppm/C tempco at 125 C.
@@ -65,20 +65,155 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R1
      - On the 1 us ramp a detector referred to VREF alone lets supply_ok rise with the supply, so a random controller state is never cleared.
      - serious
-     - supply_ok is also gated by the low-current sense, so it stays low until the core conducts. Its low time above 1.44 V is printed by the powerup bench (reset_ns). A power-up run from a randomised controller state is not built.
-     - powerup bench (reset_ns); Icarus reset test (logic_reset)
+     - supply_ok is gated by the detector, the core current window and pg above its floor. The controller is powered up from random flop states in the logic bench (Verilator with every flop random, 8 fixed seeds), which checks its reset and its code. d_cosim cannot start the controller from a random state, because the Verilator shim installed with ngspice passes no plusargs to the model. The powerup bench's reset_ns reads the first rise of supply_ok, which is now a glitch near 0.91 V in the first microsecond of the 1 us ramp, while the controller's logic supply is not valid, so a reset at a valid logic supply is not shown in the whole circuit.
+     - logic bench (logic_bench, logic_cases); Icarus reset test (logic_reset); open in ``signoff/pending``
    * - R2
      - On a 1 ms ramp at slow_cold the search runs between 1.53 and 1.57 V, where the amplifier's headroom is gone.
      - serious
-     - Not fixed. The amplifier's headroom must hold at the detector's lowest trip voltage with its tolerance, and a row for the residual after a calibration at that supply is to be added.
-     - pending
+     - Calibration was measured outside CI to work down to 1.40 V at slow_cold and fast_hot (residual 0.31 and 0.28 mV, mid code, no mismatch, controller reset from the bench) and to fail at 1.35 V. The detector's falling trip is at least 1.49 V over 20 seeds at each corner, and the 1 ms ramp calibrates once, above 1.6 V. That floor was not measured with an offset injected.
+     - trip_fall_seeds (falling trip at least 1.45 V over 20 seeds); detector_fall_floor; ``make ramp-1ms`` in ``runs/ramp_1ms.txt``
    * - R3
      - A positive offset of 9 mV raises the VREF-referred threshold to 1.62 V, so supply_ok never rises and the part never calibrates.
      - serious
-     - Not fixed. The detector must be referred to a temperature-compensated threshold independent of the error amplifier, with its highest trip below 1.62 V, and tested at offsets of +16 and -16 mV.
-     - pending
+     - The detector has a threshold of its own (case D2).
+     - offset_powerup at every corner with +16 and -16 mV
    * - R4
      - A second search of the three LSBs cannot leave its block of eight codes.
      - serious
-     - The second search is not built. If it is, it must search a window centred on the first result (code - 8 to code + 7, clamped), with logic cases on both sides of each eight-code boundary.
-     - pending
+     - The second search covers code - 8 to code + 7, clamped to 0 to 63, after the loop has settled at the first code.
+     - logic bench cases on both sides of each eight-code boundary, at both ends of the window and at both clamps (logic_bench)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read again with its netlists, and run outside CI at more corners, with offsets injected into the input pair and on slow ramps (schematic, revision 61d285c). Each case below was seen in those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff, 1.62 V and 125 C supply_ok never rose, because the detector's low level (its pair's tail, 0.652 V) was above the threshold of the inverter that read it.
+     - fatal
+     - A new detector whose comparator has a rail-to-rail second stage.
+     - offset_powerup at fast_hot and 1.62 V; detector_rise
+   * - D2
+     - With +12 or +16 mV of offset supply_ok never rose (VREF 1.36 to 1.40 V), because the detector was referred to VREF.
+     - fatal
+     - The threshold is a bandgap comparator of the start-up block's own PNPs, independent of the core loop and the amplifier.
+     - offset_powerup at every corner; trip_rise_seeds, trip_rise_hot_seeds
+   * - D3
+     - On a slow ramp at slow_cold supply_ok rose at 1.135 V with VREF collapsed, and done rose at 1.21 V with VREF 139 mV low.
+     - fatal
+     - Own threshold, and supply_ok also needs pg above its floor and the core current inside its window.
+     - detector_fall_floor; trip_fall_seeds; ``make ramp-1ms``
+   * - D4
+     - The hysteresis switch shorted the top resistor of the divider, so the falling trip was about 1.29 V.
+     - serious
+     - Hysteresis resistor at the vdd end with a w=20 switch.
+     - detector_hysteresis, trip_hysteresis, planted fault detector_hysteresis_phase
+   * - D5
+     - The start-up row passed with the kick disabled, and its measurement printed a note and exited 0 when VREF ended outside its window.
+     - serious
+     - The startup bench runs a second macro with the kick and push drivers shifted off, its rows require the drivers to leave each state sooner, the measurement exits 1 outside the window, and the planted start-up fault is described by the failure it causes (VREF settles at 1.300 V).
+     - startup, startup_kick, startup_push; planted fault startup_kick_before_inverter
+   * - C6
+     - Offsets of 13 to 16 mV were left with 1.3 to 1.6 mV after calibration, because the search runs at the uncalibrated current.
+     - serious
+     - Second search of 16 codes around the first result, after 8 cycles of settling at the first code.
+     - offset_residual over 20 seeds at every corner; offset_powerup_residual with +16 and -16 mV at every corner
+   * - C7
+     - With no mismatch at typical the residual was 0.49 mV at code 30, more than half a step.
+     - serious
+     - The hold-mode replica has the geometry of the second-stage sinks and a 13.5/2 PMOS, so it meets drain_b's closed-loop level within 3 mV.
+     - offset bench without samples at the three corners (0.18, 0.20 and 0.37 mV against half a step plus 0.1 mV, 0.44 to 0.47 mV), recorded in ``doc/failures.rst``
+   * - C8
+     - The loop bench took the phase margin without checking its operating point, and the two local follower loops had no stability check.
+     - minor
+     - The loop bench fails when core_ok is low or VREF is outside 1.14 to 1.26 V. The followers bench steps each follower loop with 20 nA.
+     - phase_margin; floor_loop_overshoot, trim_loop_overshoot at every corner
+   * - C9
+     - The offset bench averaged x - y over one window after done, and the vref bench's decks set no thread count and its checks had no tests.
+     - minor
+     - A second window 9 to 10 us after done fails the run when it differs by more than 0.1 mV. The vref decks set one thread, and its checks have tests.
+     - offset bench; ``tests/test_vref.py``
+   * - C10
+     - The README's seeded figures came from an older bench.
+     - minor
+     - The CI run's table is committed in ``runs/signoff_table.md`` with its revision, and the README takes its figures from it.
+     - ``runs/signoff_table.md``
+   * - C11
+     - The failure notes described superseded designs as the present ones.
+     - minor
+     - Each note says what the cells hold now where a later change replaced its fix.
+     - ``doc/failures.rst``
+
+Supply detector review
+----------------------
+
+The new supply detector was read, before it was simulated, against the specification and its description alone, with hand calculation and single-device runs of the kit. Each finding is listed with what the cells now do about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every millivolt of comparator offset moves the trip on vdd by 16 to 18 mV, so a 20 um2 pair spreads the trip by about 90 mV at 3 sigma, more than the window between the regulation floor and 1.62 V.
+     - fatal
+     - Comparator pair of 240 um2 a side with resistor loads. The trip's sigma over 20 seeds is about 10 mV.
+     - trip_rise_seeds, trip_rise_hot_seeds, trip_fall_seeds
+   * - F2
+     - With a PMOS mirror load of standard threshold the first stage has no headroom at the cold trip.
+     - fatal
+     - Resistor loads in the first stage, low-threshold PMOS in the second.
+     - detector and trip benches at slow_cold
+   * - F3
+     - The branch current in the top resistor gives the trip a tempco of 0.4 to 0.6 mV/C.
+     - serious
+     - Rd lowered to 875 kOhm so that the tempco is nulled on vdd, not on the tap.
+     - trip_rise_hot_seeds; rising trip 1.550 to 1.558 V over the three corners
+   * - F4
+     - A PMOS pair comparing pg near ground with a 60 to 80 mV floor has no headroom.
+     - serious
+     - pg and the floor are lifted by matched PMOS followers into an NMOS comparator, biased low at balance.
+     - detector bench; offset_powerup
+   * - F5
+     - At ff and 125 C neither pg_ok nor core_ok sees the loss of regulation, which may follow VREF.
+     - serious
+     - The regulation floor was measured on the whole macro (1.35 V at fast_hot), and calibration at 1.62 V and fast_hot works with +16 and -16 mV.
+     - detector_fall_floor; offset_powerup at fast_hot
+   * - F6
+     - A minimum hysteresis switch cuts the hysteresis to about 25 mV at ss and -40 C.
+     - minor
+     - w=20 switch, hysteresis 42 to 47 mV.
+     - trip_hysteresis, detector_hysteresis
+   * - F7
+     - Below the PNP turn-on the comparator's input vanishes and its output is undefined.
+     - serious
+     - The second stage's output falls when it runs out of headroom, so det_hi reads low. supply_ok still shows a glitch while vdd is below 0.91 V in the first microsecond of the 1 us ramp.
+     - detector bench read from 5 us; ``runs/ramp_1ms.txt``; R1 above
+   * - F8
+     - The comparator's tail is at the edge of triode at 125 C.
+     - minor
+     - Tail W/L of 10 in weak inversion. The trip at fast_hot agrees with typical within 8 mV.
+     - trip at fast_hot
+   * - F9
+     - The current budget was understated.
+     - minor
+     - The detector adds 7.6 uA at typical.
+     - supply_current
+   * - F10
+     - supply_ok rises on conduction, before the loop is in regulation.
+     - minor
+     - No change. The controller waits 8 cycles before its search, and the power-up and offset power-up rows show the calibration finishing inside its limits.
+     - powerup_settle, offset_powerup_done
