@@ -217,3 +217,28 @@ The new supply detector was read, before it was simulated, against the specifica
      - minor
      - No change. The controller waits 8 cycles before its search, and the power-up and offset power-up rows show the calibration finishing inside its limits.
      - powerup_settle, offset_powerup_done
+
+Amplifier bias review
+---------------------
+
+The amplifier's bias scheme (tail mirror on the bank's PTAT line with a VGS/R floor, filtered sink line, copies of R2 under branches a and b) changed after the first review, so it was read again against the specification and a description of the scheme alone. The reading rebuilt the amplifier and its bias from the described sizes with ideal PTAT currents in place of the trim DAC, and ran it at ss, tt, ff, sf and fs, -40, 27 and 125 C, 1.62 and 1.98 V, with the resistor sheet at -15%, 0 and +15%. It found no fault in the headroom of the bank, the second stage and the floor at 1.62 V, in the floor's start-up or its follower loop (85 to 95 degrees), or in the main loop's margin with the sink low-pass (80 to 87 degrees).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At 125 C and 1.62 V with the resistor sheet 15% low the tail node sits at 0.11 to 0.13 V against a VDSsat of about 0.115 V, so at fs the tail carries 0.87 of its mirror ratio. With the inputs 0.1 V lower, at the 0.45 V that the specification allows hot, it carries 0.57 and the pair's gm falls by a third.
+     - serious
+     - Not built. The input common mode can be raised by taking the pair's gates from equal taps up the copies of R2 under branches a and b. The rows met at fast_hot and the crossings at 125 C (including fs) show how near the edge the present core sits.
+     - ``runs/crossings.md`` (slow_hot, fast_hot_low, fs_hot_low); open in ``signoff/pending``
+   * - A2
+     - The mid-code trim current takes about a quarter of each side's current out of the load, and with A1 the second stage's ratio to the tail grows hot, so x - y drifts by 1.1 mV at fs and 0.5 mV at typical from -40 to 125 C. After a calibration at 27 C that tilts VREF by up to 10.7 mV at fs. The box tempco estimated from this is 21 to 27 ppm/C, inside the limit.
+     - minor
+     - No change in this revision. A differential DAC, or a load sized for the tail's half less the mid-code trim current, and more first-stage gain would remove the drift.
+     - tempco at every corner on the extracted core (tempco); tempco_seeds
