@@ -1,6 +1,6 @@
 # junctionref
 
-junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain, 1 + R2/R1 or about 10.4 with the resistor segments of the core, so this calibration, not a fuse trim at test, sets the accuracy of the part.
+junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain, 9.8 to 9.9 in simulation of the whole circuit, so this calibration, not a fuse trim at test, sets the accuracy of the part.
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices. The controller is synthesisable SystemVerilog, and in the whole-circuit benches it runs against the transistors through ngspice's d_cosim with a Verilator model.
 
@@ -24,13 +24,13 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 | Block | File | Contents |
 |---|---|---|
-| bgr_core | `cells/bgr_core.spice` | Q1, Q2 (8 units), Q3 and dummies in a 5 x 5 array, R1 and R2 as res_high_po unit segments, the NMOS input pair |
+| bgr_core | `cells/bgr_core.spice`, drawn by `layout/bgr_core.py` | Q1, Q2 (8 units), Q3 and dummies in a 5 x 5 common-centroid array, R1 and R2 as res_high_po unit segments in one interleaved row with end dummies, the NMOS input pair as a common-centroid quad with dummies |
 | error_amp | `cells/error_amp.spice` | first-stage load, second stage, Miller compensation, the trim DAC with its half-step cell, hold and short switches, the amplifier's tail and sink lines |
 | comparator | `cells/comparator.spice` | StrongARM with pfet_01v8_lvt inputs and an SR latch |
-| startup | `cells/startup.spice` | two-sided current sense (kick and push), supply detector, supply_ok and core_ok |
+| startup | `cells/startup.spice` | two-sided current sense (kick and push), supply detector with a PNP threshold of its own and hysteresis, pg floor comparator, supply_ok and core_ok |
 | bias | `cells/bias.spice` | PMOS bank on pg, pg capacitor, trim reference, bias output mirror |
 | analog top | `cells/junctionref_analog.spice` | the five blocks and the sky130_fd_sc_hd buffers on the controller's lines |
-| controller | `rtl/junctionref_cal.sv` | reset on supply_ok, start on core_ok, 16-cycle wait, hold, short, six trials at code minus one half, done |
+| controller | `rtl/junctionref_cal.sv` | reset on supply_ok, start on core_ok, 8-cycle wait, hold, short, six trials at code minus one half, 8-cycle settle on that code, four trials over code - 8 to code + 7, done |
 
 ## Results
 
@@ -81,5 +81,8 @@ This is what `.ci/run` runs, after it installs what it needs. `.ci/run` also pri
 | `make cosim` | builds `build/cosim/junctionref_cal_cosim.so` with `ngspice vlnggen` |
 | `make cosim-smoke` | runs the controller alone against a comparator stand-in in ngspice |
 | `make logic` | runs the controller's self-checking bench and the Icarus reset test |
-| `make ramp-1ms` | runs the whole circuit from a 1 ms supply ramp at typical and writes `runs/ramp_1ms.txt` |
+| `make ramp-1ms` | runs the whole circuit from a 1 ms supply ramp at tt, slow_cold and fast_hot and writes `runs/ramp_1ms.txt` |
+| `make layout` | draws the core into `build/gds/bgr_core.gds` |
+| `make layout-plot` | draws the core and writes `doc/bgr_core_layout.png` |
+| `make crossings` | runs the shortest bench of each block at the crossings of the ranges and writes `runs/crossings.md` |
 | `make test` | runs pytest on the measurements and tools |
