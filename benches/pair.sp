@@ -12,7 +12,7 @@ xloop_core 0 loop_x loop_y loop_vref loop_gate_a loop_gate_b loop_drain_a loop_d
 xloop_amp vdd 0 loop_x loop_y loop_gate_a loop_gate_b loop_drain_a loop_drain_b loop_tail_amp loop_pg
 + loop_amp_out loop_iref_amp loop_iref_trim low low low low low high low low error_amp
 xloop_bias vdd 0 loop_pg loop_a loop_b loop_c loop_iref_amp loop_iref_trim loop_ib1 loop_ib2 bias
-xloop_start vdd 0 loop_pg loop_vref loop_sok loop_cok startup
+xloop_start vdd 0 loop_pg loop_sok loop_cok startup
 xloop_cmp vdd 0 loop_amp_out loop_pg low loop_cmp comparator
 cloop_pg loop_pg 0 60f
 cloop_amp_out loop_amp_out 0 30f

@@ -16,7 +16,7 @@ xcore 0 x y vref gate_a gate_b drain_a drain_b tail bgr_core
 xamp vdd 0 x y gate_a_amp gate_b drain_a drain_b tail pg amp_out iref_amp iref_trim
 + trim0 trim1 trim2 trim3 trim4 trim5 hold short error_amp
 xbias vdd 0 pg x y vref iref_amp iref_trim ib1 ib2 bias
-xstart vdd 0 pg vref sok cok startup
+xstart vdd 0 pg sok cok startup
 
 * input source in the gate_a line
 * The pair sees gate_a minus gate_b as vin. The source is off in the closed loop.
