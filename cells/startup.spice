@@ -7,7 +7,7 @@ xs_lo lo_s pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.18 as=2.18 pd=15.58
 xr_lo lo_s vss vss sky130_fd_pr__res_high_po w=0.35 l=3470 $ 3.4 MOhm, 0.5 uA once the sense saturates
 xkick_p kick lo_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crowbar current
 xkick_n kick lo_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crowbar current
-xpull pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the amplifier's pull-up
+xpull pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 11 uA at slow_cold, weak so that its overshoot cannot pump the Miller capacitor
 
 * high-current sense
 * an eighth of a bank unit into 330 kOhm trips near four times the nominal current, clear
