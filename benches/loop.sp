@@ -11,7 +11,7 @@ xcore 0 x y vref gate_a gate_b drain_a drain_b tail bgr_core
 xamp vdd 0 x y gate_a gate_b drain_a drain_b tail pg_amp amp_out iref_amp iref_trim
 + lo lo lo lo lo hi lo lo error_amp
 xbias vdd 0 pg x y vref iref_amp iref_trim ib1 ib2 bias
-xstart vdd 0 pg vref sok cok startup
+xstart vdd 0 pg sok cok startup
 xcmp vdd 0 amp_out pg lo cmp comparator
 cw_pg pg 0 60f
 cw_amp_out amp_out 0 30f
