@@ -74,7 +74,7 @@ ramp-1ms: cosim layout
 # Run the shortest bench of each block at the crossings and record them
 # The record is written even when a run fails, and then the target fails.
 crossings: cosim layout
-	$(PYTHON) tools/run_crossings.py --config runs/crossings.toml --output runs/crossings.md
+	$(PYTHON) tools/run_crossings.py --config runs/crossings.toml --output runs/crossings.md --workers 4
 
 # Draw the bandgap core
 layout: $(GDS)/bgr_core.gds
