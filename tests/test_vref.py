@@ -146,19 +146,14 @@ def test_missing_sweep_data_fails(bench):
         vref.check_sweep(bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n")
 
 
-def test_simulation_error_in_log_fails(tmp_path, monkeypatch, capsys):
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\necho 'Error: no such vector vref'\nexit 0\n")
-    script.chmod(0o755)
+@pytest.mark.parametrize("script, message", [
+    ("echo 'Error: no such vector vref'\nexit 0", "no such vector"),
+    ("echo 'done'\nexit 3", "exited with code 3"),
+])
+def test_failed_simulation_fails(tmp_path, monkeypatch, capsys, script, message):
+    ngspice = tmp_path / "ngspice"
+    ngspice.write_text(f"#!/bin/sh\n{script}\n")
+    ngspice.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     assert exits(vref.simulate, tmp_path, "deck.sp", "title\n.end\n") == 1
-    assert "no such vector" in capsys.readouterr().err
-
-
-def test_simulator_exit_code_fails(tmp_path, monkeypatch, capsys):
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\necho 'done'\nexit 3\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-    assert exits(vref.simulate, tmp_path, "deck.sp", "title\n.end\n") == 1
-    assert "exited with code 3" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
