@@ -14,13 +14,13 @@ PROGRAM = "run_crossings"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # Shortest bench of each block, and the whole circuit
+# The comparator has no bench of its own and is run inside the power-up's search.
 BENCHES = [
     ("bgr_core", "pair"),
     ("error_amp", "trim"),
-    ("comparator", "comparator"),
     ("startup", "startup"),
     ("bias", "followers"),
-    ("whole circuit", "powerup"),
+    ("whole circuit with the comparator", "powerup"),
 ]
 CORNERS = ["slow_cold_high", "slow_cold_passives_low", "slow_hot", "fast_hot_low",
            "fast_hot_passives_high", "fast_cold", "fs_hot_low"]
