@@ -71,7 +71,9 @@ def main():
         f"Revision {revision()}, schematic, nominal devices (no mismatch samples), run on "
         f"{datetime.date.today().isoformat()} by `make crossings`, which runs "
         f"`signoff sim {args.config} BENCH --corner CORNER --samples 0` for each pair below. "
-        "The corners are in the configuration named.",
+        "The corners are in the configuration named. The result is signoff sim's exit status. The power-up "
+        "also prints the row bias_typical, which the specification holds at the typical corner only, so "
+        "at these corners it can read missed without a fault.",
         "",
         "| Block | Bench | Corner | Result | Figures and rows |",
         "|---|---|---|---|---|",
