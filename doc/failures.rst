@@ -137,3 +137,8 @@ Start-up kick locked against the amplifier at slow_cold
 -------------------------------------------------------
 
 With -16 mV of pair offset at slow_cold the power-up never reached its operating point, and VREF stayed near 0.89 V while the kick fired every 0.3 us. The 1/1 pull-down drew 91 uA and, in the sense's release delay, pulled pg from 0.69 to 0.36 V, past the operating point at 0.42 V, so a core branch carried 6.6 uA where the loop settles at 2.3 uA. The amplifier answered that overshoot with its tail raised to 2.6 uA by the low pg, and the Miller capacitor dragged drain_b from 0.88 to 0.55 V, so the second stage drove pg back to 0.69 V, where the bank is off. Back on its 0.28 uA floor, with only about 14 mV of input beyond the offset, the first stage could not turn the second stage off before the sense tripped again. The pull-down is now 0.42/4 and draws 11 uA, the same case settles after five kicks, and the offset power-up is done at 68.5 us. A 0.42/8 device also settles, but its lead over the unaided start-up at typical fell to 13.1 us, and a lower trip of the low-current sense did not help. The weaker kick slows the start from the full-current state at typical and fast_hot (26.3 and 21.4 us), because the amplifier throws the core to near zero current when the clamp lets go. If you strengthen the pull-down, rerun this case first.
+
+Slow ramp at fast_hot lands one code away
+-----------------------------------------
+
+On the 1 ms supply ramp at fast_hot the part calibrates once, at 1.666 V, but keeps code 31 where the 1 us ramp keeps code 30, so VREF ends 7.3 mV from the 1 us result (``runs/ramp_1ms.txt``). The search runs while the supply still rises by about 100 mV, and every capacitor to ground on the amplifier's bias nodes then carries a current of a few nanoamperes, comparable with a DAC unit. That effect has not been separated from a null that sits near a half-step boundary, so this failure is still open.
