@@ -116,12 +116,12 @@ The first circuit was read again with its netlists, and run outside CI at more c
      - The hysteresis switch shorted the top resistor of the divider, so the falling trip was about 1.29 V.
      - serious
      - Hysteresis resistor at the vdd end with a w=20 switch.
-     - detector_hysteresis, trip_hysteresis, planted fault detector_hysteresis_phase
+     - detector_hysteresis, trip_hysteresis. The planted fault detector_hysteresis_phase stops the trip bench at every corner, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``.
    * - D5
      - The start-up row passed with the kick disabled, and its measurement printed a note and exited 0 when VREF ended outside its window.
      - serious
      - The startup bench runs a second macro with the kick and push drivers shifted off, its rows require the drivers to leave each state sooner, the measurement exits 1 outside the window, and the planted start-up fault is described by the failure it causes (VREF settles at 1.300 V).
-     - startup, startup_kick, startup_push; planted fault startup_kick_before_inverter
+     - startup, startup_kick, startup_push. The planted fault startup_kick_before_inverter leaves VREF at 0 V at slow_cold, where the bench exits non-zero, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``. A run with the push's drain moved off pg left the startup_push lead unchanged, so that row does not show the push acting (also listed).
    * - C6
      - Offsets of 13 to 16 mV were left with 1.3 to 1.6 mV after calibration, because the search runs at the uncalibrated current.
      - serious

@@ -34,45 +34,54 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 ## Results
 
-Every figure below comes from the schematic: all analog blocks as kit transistors in ngspice, with the controller through d_cosim where the bench needs it. Nothing has been drawn or extracted yet, and there is no model. The typical column comes from `signoff sim signoff/junctionref.toml BENCH --corner tt` on the cells of revision c303440, which later revisions change only in their comments. The worst-case column comes from the CI run of revision c303440 (`.ci/run` on a clean clone, `signoff run` whole, verdict SIGNOFF OPEN with only the unbuilt model and flow rows open), over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples.
+Every figure below comes from the CI run of revision 71a7db1 (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples. The bandgap core is drawn and simulated from its extracted netlist in every bench; the other blocks are schematics of kit transistors, with the controller through d_cosim where the bench needs it. There is no model yet.
 
-| Figure | Specification | Typical corner | Worst over the corners | Source |
+| Figure | Specification | Range over the corners | Worst, where | Source |
 |---|---|---|---|---|
-| VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2297 V, code 30 | typical only | schematic |
-| VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2123 to 1.2451 V (tt) | 1.2123 to 1.2466 V, 1.4% from typical | schematic |
-| Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 28.9 ppm/C | 28.9 ppm/C (tt) | schematic (specification: extracted core) |
-| Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 14.8 to 54.3 ppm/C | typical only | schematic |
-| Residual offset after calibration | at most 1 mV | 0.009 to 0.63 mV | 0.79 mV (slow_cold, 60 runs) | schematic |
-| Offset before calibration, mid code | none | -5.6 to 3.2 mV | -5.8 to 3.3 mV | schematic |
-| Input pair offset, sigma of 20 seeds | at most 4 mV | 2.10 mV | typical only | schematic |
-| Trim span from mid code, nearer end | at least 16 mV | 21.4 mV | 21.4 mV (tt) | schematic |
-| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 52.9 us | 57.0 us (slow_cold) | schematic |
-| Start-up from zero and from full current | at most 100 us | 11.6 to 22.0 us | 23.8 us (slow_cold) | schematic |
-| Supply current after calibration | at most 100 uA | 52.3 uA | typical only | schematic |
-| Bias output current, each | 4.75 to 5.25 uA | 5.06 uA | typical only | schematic |
-| DC PSRR at mid code | at least 40 dB | 60.7 dB | 55.3 dB (slow_cold) | schematic |
-| Loop phase margin, 10 pF on VREF | at least 50 deg | 77.7 deg | 75.3 deg (fast_hot) | schematic |
-| Controller bench | no failure, 64 cases or more | 0 failures in 205 cases | one run, no corners | model (the RTL around a behavioural amplifier and comparator) |
+| VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2365 V | tt | extracted core |
+| VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2120 to 1.2483 V, spread 1.98% | slow_cold sample 5 | extracted core |
+| Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 23.1 to 27.5 ppm/C | fast_hot | extracted core |
+| Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 13.0 to 63.9 ppm/C, 1 of 20 above | tt sample 6 | extracted core |
+| Residual offset after calibration, 60 runs | at most 1 mV | 0.010 to 0.446 mV | slow_cold sample 9 | schematic |
+| Residual offset with +16 and -16 mV injected, 1.62 V | at most 1 mV | 0.072 to 0.395 mV | slow_cold | schematic |
+| Offset before calibration, mid code, 60 runs | none | -5.12 to 2.73 mV, sigma 2.03 to 2.06 mV | | schematic |
+| Input pair offset, sigma of 20 seeds | at most 4 mV | 2.08 mV | tt | extracted core |
+| Trim span from mid code, nearer end | at least 16 mV | 21.3 to 23.0 mV | tt | schematic |
+| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 65.1 to 68.5 us | slow_cold | schematic |
+| Power-up with +16 and -16 mV injected, 1.62 V, done | at most 100 us | 63.5 to 68.5 us | slow_cold | schematic |
+| Start-up from zero and from full current | at most 100 us | 9.2 to 26.3 us | tt | schematic |
+| Supply current after calibration | at most 100 uA | 61.9 uA | tt | schematic |
+| Bias output current, each | 4.75 to 5.25 uA | 5.13 uA | tt | schematic |
+| DC PSRR at mid code | at least 40 dB | 54.9 to 60.4 dB | slow_cold | schematic |
+| Loop phase margin, 10 pF on VREF | at least 50 deg | 75.0 to 79.5 deg | fast_hot | schematic |
+| Supply detector rising trip, whole macro | at most 1.62 V | 1.552 to 1.559 V | tt | schematic |
+| Supply detector rising trip, 20 seeds at 27 C and at 125 C | at most 1.62 V | 1.540 to 1.582 V | tt, 125 C | schematic |
+| Supply detector falling trip, 20 seeds | at least 1.45 V | 1.498 to 1.536 V | tt | schematic |
+| Controller bench | no failure, 64 cases or more | 0 failures in 263 cases | one run, no corners | model (the RTL around a behavioural amplifier and comparator) |
 
-What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp is recorded in `runs/ramp_1ms.txt`. Design failures met on the way are in `doc/failures.rst`, and the review of the plan with the tests that now cover each finding is in `doc/design_review.rst`.
+The figures marked schematic come from benches in which the core is the extracted one and the other blocks are schematics. What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp at three corners is recorded in `runs/ramp_1ms.txt`, and the shortest bench of each block at the crossings of the ranges in `runs/crossings.md`. Design failures met on the way are in `doc/failures.rst`, and the reviews with the tests that now cover each finding are in `doc/design_review.rst`.
+
+The power-up plot below was made by `make run` (the powerup bench at tt) on the cells of revision 71a7db1, and the layout plot by `make layout-plot`.
 
 ![Power-up at typical](doc/powerup_tt.png)
 
+![Drawn core](doc/bgr_core_layout.png)
+
 ## Setup and use
 
-You need ngspice with d_cosim and vlnggen, Verilator, Icarus Verilog, make, a C++ compiler, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT` (with `PDK=sky130A`), and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off.
+You need ngspice with d_cosim and vlnggen, Verilator, Icarus Verilog, make, a C++ compiler, Python 3 with numpy, scipy, pytest and matplotlib, a Python with KLayout's klayout module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) for the layout, the SKY130 PDK under `$PDK_ROOT` (with `PDK=sky130A`), and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 Run the main job, the power-up transient of the whole circuit at typical on the embedded default, with:
 
     python3 -m pip install numpy scipy pytest matplotlib && make run
 
-It builds the controller's Verilator library, runs the powerup bench through `signoff sim`, prints VREF, the code and the settle time, and writes `build/run/powerup.png`.
+It builds the controller's Verilator library, draws the core, runs the powerup bench through `signoff sim`, prints VREF, the code and the settle time, and writes `build/run/powerup.png`.
 
 Pass the tests with:
 
-    make cosim && python3 -m pytest && signoff run signoff/junctionref.toml
+    make cosim layout && python3 -m pytest && signoff run signoff/core.toml && signoff run signoff/junctionref.toml
 
-This is what `.ci/run` runs, after it installs what it needs. `.ci/run` also prints `signoff/pending` and its own wall time.
+The first configuration holds the drawn core to its DRC, LVS and tempco rows, and the second runs every bench of the whole circuit with the extracted core. This is what `.ci/run` runs, after it installs what it needs. `.ci/run` also prints `signoff/pending` and its own wall time.
 
 ## Other targets
 
