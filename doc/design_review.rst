@@ -116,7 +116,7 @@ The first circuit was read again with its netlists, and run outside CI at more c
      - The hysteresis switch shorted the top resistor of the divider, so the falling trip was about 1.29 V.
      - serious
      - Hysteresis resistor at the vdd end with a w=20 switch.
-     - detector_hysteresis, trip_hysteresis. The planted fault detector_hysteresis_phase stops the trip bench at every corner, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``.
+     - detector_hysteresis, trip_hysteresis, trip_single_rise, planted fault detector_hysteresis_phase (caught by trip_single_rise)
    * - D5
      - The start-up row passed with the kick disabled, and its measurement printed a note and exited 0 when VREF ended outside its window.
      - serious
