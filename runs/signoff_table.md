@@ -1,6 +1,6 @@
 # Sign-off table of the CI run
 
-This table was written by `signoff run signoff/junctionref.toml`, run by `.ci/run` on a clean clone of revision 71a7db1 with an empty HOME (verdict SIGNOFF OPEN, every open item on `signoff/pending`, wall time 672 s). It is copied unchanged from `build/signoff/junctionref/spec/table.md` of that run. Mismatch draws follow the netlist, so a later change of a cell or a deck moves the seeded figures.
+This table was written by `signoff run signoff/junctionref.toml`, run by `.ci/run` on a clean clone of revision f782b31 with an empty HOME (verdict SIGNOFF OPEN, every open item on `signoff/pending`, wall time 959 s). It is copied unchanged from `build/signoff/junctionref/spec/table.md` of that run. Mismatch draws follow the netlist, so a later change of a cell or a deck moves the seeded figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,3 +41,4 @@ This table was written by `signoff run signoff/junctionref.toml`, run by `.ci/ru
 | Rising trip of the supply detector over mismatch at 125 C, where the threshold is highest (schematic) | at most 1.62 | 1.5822 | V | tt temp=125 sample 2 | 1.54 | 1.5822 | met on the schematic |
 | Falling trip of the supply detector over mismatch, above 1.40 V, the lowest supply at which calibration still works at slow_cold and fast_hot (schematic) | at least 1.45 | 1.4975 | V | tt sample 1 | 1.4975 | 1.5362 | met on the schematic |
 | Rising trip less falling trip of the supply detector, start-up block alone on a 1 mV/us ramp (schematic) | at least 20 | 42.049 | mV | slow_cold | 42.049 | 44.486 | met on the schematic |
+| Falls of the supply detector's output after its rising trip and before the top of a 1 mV/us up-ramp, start-up block alone (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
