@@ -197,6 +197,12 @@ xinv5_n trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xst5_a drain_a trim5 t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst5_b drain_b trim5_n t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* centring unit, one unit always into drain_a
+* It moves the code grid by half a step, so that with no mismatch the null sits
+* 0.26 to 0.43 of a step from a decision at the three corners instead of 0.07 at
+* fast_hot, where the supply at which the part calibrated picked the code.
+xmtc_1 drain_a trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * half step, two units in series, to drain_a while hold is high
 xmth_1 th_mid trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmth_2 th trim_gate th_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -38,6 +38,13 @@ def section():
         lines.append(f"xst{bit}_a drain_a trim{bit} t{bit} vdd {SWITCH}\n")
         lines.append(f"xst{bit}_b drain_b trim{bit}_n t{bit} vdd {SWITCH}\n")
 
+    # Centring unit, always on
+    lines.append("\n* centring unit, one unit always into drain_a\n")
+    lines.append("* It moves the code grid by half a step, so that with no mismatch the null sits\n")
+    lines.append("* 0.26 to 0.43 of a step from a decision at the three corners instead of 0.07 at\n")
+    lines.append("* fast_hot, where the supply at which the part calibrated picked the code.\n")
+    lines.append(f"xmtc_1 drain_a trim_gate vdd vdd {UNIT}\n")
+
     # Half-step cell, two units in series
     lines.append("\n* half step, two units in series, to drain_a while hold is high\n")
     lines.append(f"xmth_1 th_mid trim_gate vdd vdd {UNIT}\n")
