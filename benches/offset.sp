@@ -40,7 +40,7 @@ delete all
 stop when time > $&end_time
 resume
 
-* timing of hold and done
+* time hold and done
 meas tran hold_rise when v(hold)=half rise=1
 meas tran done_rise when v(done)=half rise=1
 let before_start = hold_rise - 1u
@@ -49,7 +49,7 @@ let after_end = done_rise + 5u
 let later_start = done_rise + 9u
 let later_end = done_rise + 10u
 
-* x minus y, averaged over the last clock period before hold and 5 us after done
+* average x minus y over the last clock period before hold and 5 us after done
 let xy = v(xdut.x) - v(xdut.y)
 meas tran xy_before avg xy from=$&before_start to=$&hold_rise
 meas tran xy_after avg xy from=$&after_start to=$&after_end
@@ -68,7 +68,7 @@ let residual_mv = abs(xy_after) * 1e3
 echo "before_mv = $&before_mv"
 echo "residual_mv = $&residual_mv"
 
-* trim code at the end
+* read the trim code at the end
 let code = 0
 let weight = 1
 foreach bit trim0 trim1 trim2 trim3 trim4 trim5
@@ -82,7 +82,7 @@ echo "code = $&code"
 let vref_end = v(vref)[length(v(vref))-1]
 echo "vref_end = $&vref_end"
 
-* levels of the controller's lines at the end
+* read the controller's lines at the end
 foreach line trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe
   let level = v($line)[length(v($line))-1]
   echo "level_$line = $&level"

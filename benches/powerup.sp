@@ -28,7 +28,7 @@ xl2 ib2_load ib2_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 .control
 tran 20n 150u
 
-* figures after calibration
+* measure the figures after calibration
 let idd = -i(vsup)
 meas tran idd_avg avg idd from=140u to=150u
 meas tran ib1_avg avg i(vm1) from=140u to=150u
@@ -40,7 +40,7 @@ echo "idd_ua = $&idd_ua"
 echo "ibias_ua = $&ibias1_ua"
 echo "ibias_ua = $&ibias2_ua"
 
-* reset held at a working logic supply
+* check the reset at a working logic supply
 * supply_ok must stay low for a while after vdd passes 1.44 V, the lowest supply of the
 * kit's logic library, so that the controller's asynchronous reset clears a random state.
 meas tran vdd_valid when v(vdd)=1.44 rise=1
@@ -48,7 +48,7 @@ meas tran supply_ok_rise when v(supply_ok)=0.9 rise=1
 let reset_ns = (supply_ok_rise - vdd_valid) * 1e9
 echo "reset_ns = $&reset_ns"
 
-* trim code at the end
+* read the trim code at the end
 let half = v(vdd)[length(v(vdd))-1]/2
 let code = 0
 let weight = 1
@@ -61,7 +61,7 @@ foreach bit trim0 trim1 trim2 trim3 trim4 trim5
 end
 echo "code = $&code"
 
-* settling record for the measurement
+* write the settling record
 set wr_vecnames
 set wr_singlescale
 let vref = v(vref)

@@ -48,19 +48,19 @@ delete all
 stop when time > $&end_time
 resume
 
-* time of done from the start of the ramp
+* time done from the start of the ramp
 meas tran hold_rise when v(hold)=half rise=1
 meas tran done_rise when v(done)=half rise=1
 let done_us = done_rise * 1e6
 echo "done_us = $&done_us"
 
-* supply_ok must have risen once only
+* check that supply_ok rose once only
 meas tran supply_ok_rise when v(supply_ok)=half rise=1
 meas tran supply_ok_last when v(supply_ok)=half rise=last
 let supply_ok_rises_late = (supply_ok_last - supply_ok_rise) * 1e6
 echo "supply_ok_restart_us = $&supply_ok_rises_late"
 
-* x minus y before hold and 5 us after done
+* average x minus y before hold and 5 us after done
 let before_start = hold_rise - 1u
 let after_start = done_rise + 4u
 let after_end = done_rise + 5u
@@ -72,7 +72,7 @@ let residual_mv = abs(xy_after) * 1e3
 echo "before_mv = $&before_mv"
 echo "residual_mv = $&residual_mv"
 
-* trim code and VREF at the end
+* read the trim code and VREF at the end
 let code = 0
 let weight = 1
 foreach bit trim0 trim1 trim2 trim3 trim4 trim5

@@ -56,11 +56,11 @@ set num_threads=1
 
 tran 10n 100u 0 20n
 
-* pg just before the clamps let go
+* read pg just before the clamps let go
 meas tran pg_zero_held_v find v(xzero.pg) at=1.19u
 meas tran pg_full_held_v find v(xfull.pg) at=1.19u
 
-* detector levels at the end
+* read the detector levels at the end
 meas tran supply_ok_zero_v find v(sok_zero) at=100u
 meas tran core_ok_zero_v find v(cok_zero) at=100u
 meas tran supply_ok_full_v find v(sok_full) at=100u

@@ -17,7 +17,7 @@ set num_threads=1
 tran 50n 911u 0 100n
 let share = v(xdut.det_hi) / max(v(vdd), 0.5)
 
-* rising trip on the way up
+* find the rising trip on the way up
 * The first 5 us are left out, since the outputs follow vdd for a moment
 * while the bias lines charge.
 meas tran rise_v find v(vdd) when share=0.5 rise=1 from=5u
@@ -32,7 +32,7 @@ if fall_time < 451u
 end
 echo "up_falls = $&up_falls"
 
-* falling trip on the way down
+* find the falling trip on the way down
 meas tran fall_v find v(vdd) when share=0.5 fall=1 from=5u
 echo "fall_v = $&fall_v"
 let hysteresis_mv = (rise_v - fall_v) * 1e3

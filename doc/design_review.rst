@@ -121,7 +121,7 @@ The first circuit was read again with its netlists, and run outside CI at more c
      - The start-up row passed with the kick disabled, and its measurement printed a note and exited 0 when VREF ended outside its window.
      - serious
      - The startup bench runs a second macro with the kick and push drivers shifted off, its rows require the drivers to leave each state sooner, the measurement exits 1 outside the window, and the planted start-up fault is described by the failure it causes (VREF settles at 1.300 V).
-     - startup, startup_kick, startup_push. The planted fault startup_kick_before_inverter leaves VREF at 0 V at slow_cold, where the bench exits non-zero, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``. A run with the push's drain moved off pg left the startup_push lead unchanged, so that row does not show the push acting (also listed).
+     - startup, startup_kick, startup_push. The planted fault startup_kick_before_inverter leaves VREF at 0 V at slow_cold, where the bench exits non-zero, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``. A run with the push's drain moved off pg left the startup_push lead unchanged, and a run with only the kick shifted off gave the same lead as with both off (within 0.2 us at the three corners, revision 7717afd), so the full-current state is left by the amplifier and the kick, the row startup_push shows the kick, and the push's role is listed as open.
    * - C6
      - Offsets of 13 to 16 mV were left with 1.3 to 1.6 mV after calibration, because the search runs at the uncalibrated current.
      - serious
@@ -130,8 +130,8 @@ The first circuit was read again with its netlists, and run outside CI at more c
    * - C7
      - With no mismatch at typical the residual was 0.49 mV at code 30, more than half a step.
      - serious
-     - The hold-mode replica has the geometry of the second-stage sinks and a 13.5/2 PMOS, so it meets drain_b's closed-loop level within 3 mV.
-     - offset bench without samples at the three corners (0.18, 0.20 and 0.37 mV against half a step plus 0.1 mV, 0.44 to 0.47 mV; schematic, revision 6bdc02b); offset_residual over 60 seeded runs, 0.446 mV worst (CI run of f782b31)
+     - The hold-mode replica has the geometry of the second-stage sinks and a 13.5/2 PMOS, so it meets drain_b's closed-loop level within 3 mV. One DAC unit always feeds drain_a, so that with no mismatch the null sits between two decisions of the search (see C14).
+     - offset bench without samples at the three corners: 0.18, 0.20 and 0.37 mV against half a step plus 0.1 mV, 0.44 to 0.47 mV (revision 6bdc02b), then 0.14, 0.12 and 0.003 mV with the centring unit (extracted core, revision 7717afd); offset_residual over 60 seeded runs (CI table in ``runs/signoff_table.md``)
    * - C8
      - The loop bench took the phase margin without checking its operating point, and the two local follower loops had no stability check.
      - minor
@@ -152,6 +152,21 @@ The first circuit was read again with its netlists, and run outside CI at more c
      - minor
      - Each note says what the cells hold now where a later change replaced its fix.
      - ``doc/failures.rst``
+   * - C12
+     - Repeated units carried their size reason on every line, and some step labels did not begin with a verb.
+     - minor
+     - A repeated unit takes its reason once, above its group (the DAC units typed by ``cells/trim_dac.py``, the R2 segments, the dummies, the NOR and NAND devices of the start-up block, in revision 2fb39ba and before). Each step comment begins with a verb.
+     - The step comments of every deck's control section, of the Python in ``measure/``, ``tools/`` and ``benches/``, of the RTL and of the logic benches were listed and read for this entry, and those in five decks and ``measure/detector.py`` that named a result instead of an action were relabelled. The cells' size comments were not read again for this entry.
+   * - C13
+     - The shortest bench of each block had not been run at the crossings that the specification's ranges allow (slow and cold at high supply, fast and hot at low supply, passives against transistors).
+     - minor
+     - ``make crossings`` runs pair, trim, startup, followers and powerup at seven crossings and writes ``runs/crossings.md``. The trim bench's operating point at code 0 did not converge at ff, 1.98 V, -40 C before the centring unit of C14 (revision 35e5fea), and converges with it (trim span 25.6 mV, revision 7717afd); no circuit change was made for that case, so it shows the bench's numerical margin there, not a mended block. The powerup runs miss only bias_typical, which the specification holds at tt.
+     - ``runs/crossings.md``; amplifier bias review A1 for the hot crossings
+   * - C14
+     - The 1 ms ramp at fast_hot calibrated at 1.666 V and kept code 31 where the 1 us ramp kept code 30, so VREF ended 7.3 mV from the 1 us result against 2 mV. With no mismatch the held comparison between those two codes fell 0.07 of a step from zero, so the supply at which the part calibrated picked the code.
+     - serious
+     - One DAC unit always feeds drain_a and moves the code grid by half a step, which puts the nominal part 0.26 of a step or more from a decision at the three corners. A part with mismatch whose null sits on a decision can still take either neighbour; that is written in ``doc/failures.rst``.
+     - ``make ramp-1ms`` in ``runs/ramp_1ms.txt`` (same code and VREF at tt, slow_cold and fast_hot, revision 7717afd); the trim bench's held nulls around the decision (a copy that prints codes 28 to 34, run once at the three corners, not committed)
 
 Supply detector review
 ----------------------

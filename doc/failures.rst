@@ -91,7 +91,7 @@ With -16 mV on the b side of the pair at typical, the single search ended at cod
 Held comparison half a code low
 -------------------------------
 
-With no mismatch the search kept code 30 at typical where the null was at 30.7, which left 0.48 mV. In hold, drain_b is tied through 1 MOhm to the replica level vrep, and vrep sat up to 11.5 mV above drain_b's closed-loop level, depending on the corner. That tie current moved every held null by up to 0.9 of a code, against the intended half step. Part of the error came from replica devices narrower than the stage's, and part from their lower drain voltage (0.5 V against 1.1 V). The replica sink now has the geometry of the second-stage sinks, and the replica PMOS is 13.5 um wide, so vrep is within 3 mV of drain_b at every corner and the residual without mismatch was 0.18 to 0.37 mV over the three corners (offset bench without samples, schematic, revision 6bdc02b).
+With no mismatch the search kept code 30 at typical where the null was at 30.7, which left 0.48 mV. In hold, drain_b is tied through 1 MOhm to the replica level vrep, and vrep sat up to 11.5 mV above drain_b's closed-loop level, depending on the corner. That tie current moved every held null by up to 0.9 of a code, against the intended half step. Part of the error came from replica devices narrower than the stage's, and part from their lower drain voltage (0.5 V against 1.1 V). The replica sink now has the geometry of the second-stage sinks, and the replica PMOS is 13.5 um wide, so vrep is within 3 mV of drain_b at every corner and the residual without mismatch was 0.18 to 0.37 mV over the three corners (offset bench without samples, schematic, revision 6bdc02b). The fast_hot figure is half a step, because that null sat on a decision; the centring unit of the note on the 1 ms ramp below brings the three to 0.003 to 0.14 mV.
 
 Two-cycle trials restarted the controller at fast_hot
 -----------------------------------------------------
@@ -138,7 +138,7 @@ Start-up kick locked against the amplifier at slow_cold
 
 With -16 mV of pair offset at slow_cold the power-up never reached its operating point, and VREF stayed near 0.89 V while the kick fired every 0.3 us. The 1/1 pull-down drew 91 uA and, in the sense's release delay, pulled pg from 0.69 to 0.36 V, past the operating point at 0.42 V, so a core branch carried 6.6 uA where the loop settles at 2.3 uA. The amplifier answered that overshoot with its tail raised to 2.6 uA by the low pg, and the Miller capacitor dragged drain_b from 0.88 to 0.55 V, so the second stage drove pg back to 0.69 V, where the bank is off. Back on its 0.28 uA floor, with only about 14 mV of input beyond the offset, the first stage could not turn the second stage off before the sense tripped again. The pull-down is now 0.42/4 and draws 11 uA, the same case settles after five kicks, and the offset power-up is done at 68.5 us (CI run of f782b31). A 0.42/8 device also settles, but its lead over the unaided start-up at typical fell to 13.1 us, and a lower trip of the low-current sense did not help. The weaker kick slows the start from the full-current state at typical and fast_hot (26.3 and 21.4 us in the CI run of f782b31), because the amplifier throws the core to near zero current when the clamp lets go. If you strengthen the pull-down, rerun this case first.
 
-Slow ramp at fast_hot lands one code away
------------------------------------------
+Slow ramp at fast_hot landed one code away
+------------------------------------------
 
-On the 1 ms supply ramp at fast_hot the part calibrates once, at 1.666 V, but keeps code 31 where the 1 us ramp keeps code 30, so VREF ends 7.3 mV from the 1 us result (``runs/ramp_1ms.txt``). The search runs while the supply still rises by about 100 mV, and every capacitor to ground on the amplifier's bias nodes then carries a current of a few nanoamperes, comparable with a DAC unit. That effect has not been separated from a null that sits near a half-step boundary, so this failure is still open.
+On the 1 ms supply ramp at fast_hot the part calibrated once, at 1.666 V, but kept code 31 where the 1 us ramp kept code 30, so VREF ended 7.3 mV from the 1 us result (``runs/ramp_1ms.txt`` of revision 94e7ebe). The ramp's rate was not the cause: a 1 us ramp to a flat 1.666 V also gave code 31, and a ramp at the same rate from 1.5 V gave code 31 too (copies of the power-up deck with those ramps, run once at fast_hot on revision 2fb39ba and not committed). A copy of the trim bench that prints the held null at codes 28 to 34 showed the cause: with no mismatch the search's decision between codes 30 and 31 fell at -0.051 mV at 1.98 V and -0.01 mV at 1.666 V, 0.07 of a step from the comparison's zero, so a few tens of microvolts from the supply or from the trial's transient picked the code. Both codes left half a step, 0.37 mV. One DAC unit now feeds drain_a at all times, which moves the code grid by half a step. The held nulls of the two codes around each decision are then -0.20 and +0.47 mV at tt, -0.18 and +0.49 mV at slow_cold, and -0.42 and +0.31 mV at fast_hot, so the nominal part is 0.26 of a step or more from a decision, its residual without mismatch is 0.14, 0.12 and 0.003 mV (offset bench without samples), and the 1 ms ramp keeps the 1 us code at all three corners (trim bench and ``make ramp-1ms``, extracted core, revision 7717afd). A part with mismatch whose null falls within a few tens of microvolts of a decision can still take either neighbour, depending on the supply at which it calibrates; VREF then moves by one step, about 7 mV.

@@ -37,7 +37,7 @@ def trips(supply, supply_ok):
         raise MeasureError("the supply does not rise to a top and fall again")
     share = np.where(supply > LOGIC_SUPPLY, supply_ok / np.maximum(supply, LOGIC_SUPPLY), 0.0)
 
-    # Rising trip, exactly once on the up-ramp
+    # Find the rising trip, exactly once on the up-ramp
     if share[0] >= 0.5:
         raise MeasureError(f"supply_ok is high at the start of the record, at {supply[0]:.4g} V")
     up = _crossings(share[:top + 1], rising=True)
@@ -47,7 +47,7 @@ def trips(supply, supply_ok):
         raise MeasureError(f"supply_ok rises {up.size} times on the up-ramp or falls again after its rise")
     rise = _interpolate(supply, share, up[0], 0.5)
 
-    # Falling trip on the down-ramp
+    # Find the falling trip on the down-ramp
     down = _crossings(share[top:], rising=False)
     if down.size == 0:
         raise MeasureError("supply_ok never falls on the down-ramp")
