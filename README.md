@@ -25,7 +25,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 | Block | File | Contents |
 |---|---|---|
 | bgr_core | `cells/bgr_core.spice`, drawn by `layout/bgr_core.py` | Q1, Q2 (8 units), Q3 and dummies in a 5 x 5 common-centroid array, R1 and R2 as res_high_po unit segments in one interleaved row with end dummies, the NMOS input pair as a common-centroid quad with dummies |
-| error_amp | `cells/error_amp.spice` | first-stage load, second stage, Miller compensation, the trim DAC with its half-step cell, hold and short switches, the amplifier's tail and sink lines |
+| error_amp | `cells/error_amp.spice` | first-stage load, second stage, Miller compensation, the trim DAC with its centring unit and half-step cell, hold and short switches, the amplifier's tail and sink lines |
 | comparator | `cells/comparator.spice` | StrongARM with pfet_01v8_lvt inputs and an SR latch |
 | startup | `cells/startup.spice` | two-sided current sense (kick and push), supply detector with a PNP threshold of its own and hysteresis, pg floor comparator, supply_ok and core_ok |
 | bias | `cells/bias.spice` | PMOS bank on pg, pg capacitor, trim reference, bias output mirror |
@@ -34,26 +34,26 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 ## Results
 
-Every figure below comes from the CI run of revision f782b31 (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples. The bandgap core is drawn and simulated from its extracted netlist in every bench; the other blocks are schematics of kit transistors, with the controller through d_cosim where the bench needs it. There is no model yet.
+Every figure below comes from the CI run of revision 969b330 (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples. The bandgap core is drawn and simulated from its extracted netlist in every bench; the other blocks are schematics of kit transistors, with the controller through d_cosim where the bench needs it. There is no model yet.
 
 | Figure | Specification | Range over the corners | Worst, where | Source |
 |---|---|---|---|---|
-| VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2365 V | tt | extracted core |
-| VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2120 to 1.2483 V, spread 1.98% | slow_cold sample 5 | extracted core |
-| Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 23.1 to 27.5 ppm/C | fast_hot | extracted core |
-| Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 13.0 to 63.9 ppm/C, 1 of 20 above | tt sample 6 | extracted core |
-| Residual offset after calibration, 60 runs | at most 1 mV | 0.010 to 0.446 mV | slow_cold sample 9 | schematic |
-| Residual offset with +16 and -16 mV injected, 1.62 V | at most 1 mV | 0.072 to 0.395 mV | slow_cold | schematic |
-| Offset before calibration, mid code, 60 runs | none | -5.12 to 2.73 mV, sigma 2.03 to 2.06 mV | | schematic |
-| Input pair offset, sigma of 20 seeds | at most 4 mV | 2.08 mV | tt | extracted core |
+| VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2331 V | tt | extracted core |
+| VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2132 to 1.2557 V, at most 1.83% from typical | tt sample 15 | extracted core |
+| Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 24.7 to 29.7 ppm/C | fast_hot | extracted core |
+| Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 13.1 to 62.8 ppm/C, 1 of 20 above | tt sample 6 | extracted core |
+| Residual offset after calibration, 60 runs | at most 1 mV | 0.001 to 0.556 mV | fast_hot sample 9 | schematic |
+| Residual offset with +16 and -16 mV injected, 1.62 V | at most 1 mV | 0.030 to 0.796 mV | slow_cold | schematic |
+| Offset before calibration, mid code, 60 runs | none | -4.80 to 3.00 mV, sigma 2.02 to 2.06 mV | | schematic |
+| Input pair offset, sigma of 20 seeds | at most 4 mV | 1.92 mV | tt | extracted core |
 | Trim span from mid code, nearer end | at least 16 mV | 21.3 to 23.0 mV | tt | schematic |
-| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 65.1 to 68.5 us | slow_cold | schematic |
+| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 64.1 to 68.4 us | slow_cold | schematic |
 | Power-up with +16 and -16 mV injected, 1.62 V, done | at most 100 us | 63.5 to 68.5 us | slow_cold | schematic |
-| Start-up from zero and from full current | at most 100 us | 9.2 to 26.3 us | tt | schematic |
-| Supply current after calibration | at most 100 uA | 61.9 uA | tt | schematic |
-| Bias output current, each | 4.75 to 5.25 uA | 5.13 uA | tt | schematic |
-| DC PSRR at mid code | at least 40 dB | 54.9 to 60.4 dB | slow_cold | schematic |
-| Loop phase margin, 10 pF on VREF | at least 50 deg | 75.0 to 79.5 deg | fast_hot | schematic |
+| Start-up from zero and from full current | at most 100 us | 9.2 to 26.2 us | tt | schematic |
+| Supply current after calibration | at most 100 uA | 61.7 uA | tt | schematic |
+| Bias output current, each | 4.75 to 5.25 uA | 5.10 uA | tt | schematic |
+| DC PSRR at mid code | at least 40 dB | 56.2 to 62.3 dB | slow_cold | schematic |
+| Loop phase margin, 10 pF on VREF | at least 50 deg | 75.1 to 79.5 deg | fast_hot | schematic |
 | Supply detector rising trip, whole macro | at most 1.62 V | 1.552 to 1.559 V | tt | schematic |
 | Supply detector rising trip, 20 seeds at 27 C and at 125 C | at most 1.62 V | 1.540 to 1.582 V | tt, 125 C | schematic |
 | Supply detector falling trip, 20 seeds | at least 1.45 V | 1.498 to 1.536 V | tt | schematic |
