@@ -2,8 +2,14 @@ junctionref amplifier offset before and after calibration, with the controller
 .include $ROOT/cells/junctionref_analog.spice
 .include $ROOT/benches/controller.spice
 
-* supply, up in 100 ns
-vsup vdd 0 pwl(0 0 100n {vdd})
+* Side b of the pair takes a threshold shift of $OFFSET V on every device whose
+* gate is gate_b, the way mismatch moves it, when benches/inject.py runs this
+* deck for the offset_powerup bench. It finds those devices in the run's
+* netlist, schematic or extracted. Run directly, the deck shifts nothing.
+*@ shift xdut.xcore bgr_core g=gate_b $OFFSET
+
+* supply ramp
+vsup vdd 0 pwl(0 0 1u {vdd})
 
 * 1 MHz clock through 1 kOhm with 5 ns edges
 vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
@@ -21,11 +27,15 @@ cl vref 0 10p
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.save v(vdd) v(vref) v(done) v(hold) v(short) v(strobe) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(vdd) v(vref) v(done) v(hold) v(short) v(strobe) v(supply_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.x) v(xdut.y) v(xdut.amp_out) v(xdut.pg)
 .control
+set num_threads=1
 
-* Stop the run 10 us after done rises. The stop condition needs a number, so
+* shift the pair
+*@ alter
+
+* Stop the run 15 us after done rises. The stop condition needs a number, so
 * the run first halts at done and then at the time computed from it.
 stop when v(done) > 0.9
 tran 20n 200u
@@ -35,7 +45,7 @@ if done_time > 199u
   echo "error: done never rose in 200 us"
   quit 1
 end
-let end_time = done_time + 10u
+let end_time = done_time + 15u
 delete all
 stop when time > $&end_time
 resume
@@ -43,24 +53,35 @@ resume
 * time hold and done
 meas tran hold_rise when v(hold)=half rise=1
 meas tran done_rise when v(done)=half rise=1
-let before_start = hold_rise - 1u
-let after_start = done_rise + 4u
-let after_end = done_rise + 5u
-let later_start = done_rise + 9u
-let later_end = done_rise + 10u
+let done_us = done_rise * 1e6
+echo "done_us = $&done_us"
 
-* average x minus y over the last clock period before hold and 5 us after done
+* time the last rise of supply_ok after its first
+meas tran supply_ok_rise when v(supply_ok)=half rise=1
+meas tran supply_ok_last when v(supply_ok)=half rise=last
+let supply_ok_restart_us = (supply_ok_last - supply_ok_rise) * 1e6
+echo "supply_ok_restart_us = $&supply_ok_restart_us"
+
+let before_start = hold_rise - 1u
+let after_start = done_rise + 9u
+let after_end = done_rise + 10u
+let later_start = done_rise + 14u
+let later_end = done_rise + 15u
+
+* Average x minus y over the last clock period before hold and over the tenth
+* microsecond after done. When hold opens, VREF climbs back from its held level
+* and the loop settles in up to 8 us at slow_cold with 16 mV injected.
 let xy = v(xdut.x) - v(xdut.y)
 meas tran xy_before avg xy from=$&before_start to=$&hold_rise
 meas tran xy_after avg xy from=$&after_start to=$&after_end
 
-* Fail the run if x minus y still moves between 5 and 10 us after done,
+* Fail the run if x minus y still moves between 10 and 15 us after done,
 * because then the residual was read before the loop had settled
 meas tran xy_later avg xy from=$&later_start to=$&later_end
 let drift_mv = abs(xy_later - xy_after) * 1e3
 echo "drift_mv = $&drift_mv"
 if drift_mv > 0.1
-  echo "error: x - y moved by $&drift_mv mV between 5 and 10 us after done"
+  echo "error: x - y moved by $&drift_mv mV between 10 and 15 us after done"
   quit 1
 end
 let before_mv = xy_before * 1e3

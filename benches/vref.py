@@ -34,7 +34,6 @@ CALIBRATION_EDITS = [
     (".include $ROOT/cells/junctionref_analog.spice\n", "{includes}"),
     (".include $ROOT/benches/controller.spice\n",
      '.include "controller.spice"\n\n* calibration at 27 C whatever the corner\'s temperature\n.temp 27\n'),
-    (".control\n", ".control\nset num_threads=1\n"),
 ]
 
 # The sweep is a fresh deck with the lines on sources. A DC sweep that follows

@@ -140,7 +140,7 @@ The first circuit was read again with its netlists, and run outside CI at more c
    * - C9
      - The offset bench averaged x - y over one window after done, and the vref bench's decks set no thread count and its checks had no tests.
      - minor
-     - A second window 9 to 10 us after done fails the run when it differs by more than 0.1 mV. The vref decks set one thread, and its checks have tests.
+     - The residual is read 9 to 10 us after done, and a second window 14 to 15 us after done fails the run when it differs by more than 0.1 mV. The vref decks set one thread, and its checks have tests.
      - offset bench; ``tests/test_vref.py``
    * - C10
      - The README's seeded figures came from an older bench.

@@ -142,3 +142,8 @@ Slow ramp at fast_hot landed one code away
 ------------------------------------------
 
 On the 1 ms supply ramp at fast_hot the part calibrated once, at 1.666 V, but kept code 31 where the 1 us ramp kept code 30, so VREF ended 7.3 mV from the 1 us result (``runs/ramp_1ms.txt`` of revision 94e7ebe). The ramp's rate was not the cause: a 1 us ramp to a flat 1.666 V also gave code 31, and a ramp at about the same rate (2.2 mV/us) from 1.5 V gave code 31 too (copies of the power-up deck with those ramps, run once at fast_hot on revision 2fb39ba and not committed). A copy of the trim bench that prints the held null at codes 28 to 34 showed the cause: with no mismatch the search's decision between codes 30 and 31 fell at -0.051 mV at 1.98 V and -0.01 mV at 1.666 V, 0.07 of a step from the comparison's zero, so a few tens of microvolts from the supply or from the trial's transient picked the code. Both codes left half a step, 0.37 mV. One DAC unit now feeds drain_a at all times, which moves the code grid by half a step. The held nulls of the two codes around each decision are then -0.20 and +0.47 mV at tt, -0.18 and +0.49 mV at slow_cold, and -0.42 and +0.31 mV at fast_hot, so the nominal part is 0.26 of a step or more from a decision, its residual without mismatch is 0.14, 0.12 and 0.003 mV (offset bench without samples), and the 1 ms ramp keeps the 1 us code at all three corners (trim bench and ``make ramp-1ms``, extracted core, revision 7717afd). A part with mismatch whose null falls within a few tens of microvolts of a decision can still take either neighbour, depending on the supply at which it calibrates; VREF then moves by one step, about 7 mV.
+
+Residual read before the loop had settled
+-----------------------------------------
+
+The power-up bench with an offset injected read x - y 4 to 5 us after done and had no second window. When hold opens, VREF climbs back from its held level, about 1.20 V, to 1.228 V, and at slow_cold with -16 mV of offset x - y went from 0.18 mV at 5 us to 0.26 mV at 8 us, where it stays. The case came out when that bench was folded into the offset bench, whose second window failed the run by 0.13 mV. The offset bench now reads the residual 9 to 10 us after done and checks it against 14 to 15 us, for the seeded runs and the injected cases alike (runs named in ``runs/signoff_table.md``). If you shorten the core loop's recovery from hold, you can move the windows back.

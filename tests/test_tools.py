@@ -202,7 +202,7 @@ def test_record_lists_failure(tmp_path, run_copy):
     assert "Failed: signoff sim exited with 1" in text
     assert "failed: " in text.split("1 us ramp (powerup):")[1]
     assert "SIGNOFF ERROR: crashed" in text
-    assert "schematic on transistors" in text
+    assert "from its extracted netlist where the configuration gives" in text
 
 
 def test_record_compares_codes(tmp_path, run_copy):

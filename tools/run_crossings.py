@@ -68,7 +68,8 @@ def main():
     lines = [
         "# Crossings",
         "",
-        f"Revision {revision()}, schematic, nominal devices (no mismatch samples), run on "
+        f"Revision {revision()}, the bandgap core from its extracted netlist and the other blocks from their "
+        "schematics, as the configuration gives them, nominal devices (no mismatch samples), run on "
         f"{datetime.date.today().isoformat()} by `make crossings`, which runs "
         f"`signoff sim {args.config} BENCH --corner CORNER --samples 0` for each pair below. "
         "The corners are in the configuration named. The result is signoff sim's exit status. The power-up "
