@@ -34,7 +34,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 ## Results
 
-Every figure below comes from the CI run of revision 969b330 (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples. The bandgap core is drawn and simulated from its extracted netlist in every bench; the other blocks are schematics of kit transistors, with the controller through d_cosim where the bench needs it. There is no model yet.
+Every figure below comes from the CI run of revision c8979d0 (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples. The bandgap core is drawn and simulated from its extracted netlist in every bench; the other blocks are schematics of kit transistors, with the controller through d_cosim where the bench needs it. There is no model yet.
 
 | Figure | Specification | Range over the corners | Worst, where | Source |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ Every figure below comes from the CI run of revision 969b330 (`.ci/run` on a cle
 | VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2132 to 1.2557 V, at most 1.83% from typical | tt sample 15 | extracted core, other blocks schematic |
 | Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 24.7 to 29.7 ppm/C | fast_hot | extracted core, other blocks schematic |
 | Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 13.1 to 62.8 ppm/C, 1 of 20 above | tt sample 6 | extracted core, other blocks schematic |
-| Residual offset after calibration, 60 runs | at most 1 mV | 0.001 to 0.556 mV | fast_hot sample 9 | extracted core, other blocks schematic |
-| Residual offset with +16 and -16 mV injected, 1.62 V | at most 1 mV | 0.030 to 0.796 mV | slow_cold | extracted core, other blocks schematic |
-| Offset before calibration, mid code, 60 runs | none | -4.80 to 3.00 mV, sigma 2.02 to 2.06 mV | | extracted core, other blocks schematic |
+| Residual offset after calibration, 60 runs | at most 1 mV | 0.001 to 0.565 mV | fast_hot sample 9 | extracted core, other blocks schematic |
+| Residual offset with +16 and -16 mV injected, 1.62 V | at most 1 mV | 0.0006 to 0.842 mV | slow_cold | extracted core, other blocks schematic |
+| Offset before calibration, mid code, 60 runs | none | -4.80 to 3.00 mV, sigma 2.03 to 2.06 mV | | extracted core, other blocks schematic |
 | Input pair offset, sigma of 20 seeds | at most 4 mV | 1.92 mV | tt | extracted core, other blocks schematic |
 | Trim span from mid code, nearer end | at least 16 mV | 21.3 to 23.0 mV | tt | extracted core, other blocks schematic |
 | Power-up to calibrated and settled, 1 us ramp | at most 100 us | 64.1 to 68.4 us | slow_cold | extracted core, other blocks schematic |

@@ -1,6 +1,6 @@
 # Sign-off table of the CI run
 
-This table was written by `signoff run signoff/junctionref.toml`, run by `.ci/run` on a clean clone of revision 969b330 with an empty HOME (verdict SIGNOFF OPEN, every open item on `signoff/pending`, wall time 721 s). It is copied unchanged from `build/signoff/junctionref/spec/table.md` of that run. Mismatch draws follow the netlist, so a later change of a cell or a deck moves the seeded figures.
+This table was written by `signoff run signoff/junctionref.toml`, run by `.ci/run` on a clean clone of revision c8979d0 with an empty HOME (verdict SIGNOFF OPEN, every open item on `signoff/pending`, wall time 757 s). It is copied unchanged from `build/signoff/junctionref/spec/table.md` of that run. Mismatch draws follow the netlist, so a later change of a cell or a deck moves the seeded figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -8,8 +8,8 @@ This table was written by `signoff run signoff/junctionref.toml`, run by `.ci/ru
 | Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state (transistors) | at most 100 | 26.174 | us | tt | 9.2394 | 26.174 | met |
 | Supply current after calibration, including both bias outputs (transistors) | at most 100 | 61.659 | uA | tt | 61.659 | 61.659 | met on the schematic |
 | Bias output current, each output (transistors) | at least 4.75, at most 5.25 | 5.0972 | uA | tt | 5.0972 | 5.0972 | met on the schematic |
-| Residual amplifier offset after calibration, magnitude (schematic) | at most 1 | 0.55578 | mV | fast_hot sample 9 | 0.0013207 | 0.55578 | met on the schematic |
-| Amplifier offset before calibration, at mid code (schematic) | no limit | -2.4571 | mV | tt sample 1 | -4.7988 | 3.0028 | measured on the schematic (stretch) |
+| Residual amplifier offset after calibration, magnitude (schematic) | at most 1 | 0.56462 | mV | fast_hot sample 9 | 0.0014094 | 0.56462 | met on the schematic |
+| Amplifier offset before calibration, at mid code (schematic) | no limit | -2.4559 | mV | tt sample 1 | -4.8047 | 3.0036 | measured on the schematic (stretch) |
 | Input pair offset, standard deviation (schematic) | at most 4 | 1.9221 | mV | tt, sigma of 20 samples | 1.9221 | 1.9221 | met on the schematic |
 | Trim span from mid code to each end, input-referred at the held operating point (transistors) | at least 16 | 21.335 | mV | tt | 21.335 | 23.013 | met on the schematic |
 | VREF at 27 C after calibration at 27 C (schematic) | at least 1.14, at most 1.26 | 1.2331 | V | tt | 1.2331 | 1.2331 | met |
@@ -29,11 +29,11 @@ This table was written by `signoff run signoff/junctionref.toml`, run by `.ci/ru
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Overshoot of the amplifier's current-floor follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 7.4393e-12 | % | tt | 0 | 7.4393e-12 | met on the schematic |
 | Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0.0017117 | % | slow_cold | 0.00038589 | 0.0017117 | met on the schematic |
-| Amplifier offset before calibration at mid code, standard deviation over the seeds (schematic) | no limit | 2.0249 | mV | tt, sigma of 20 samples | 2.0249 | 2.0565 | measured on the schematic (stretch) |
+| Amplifier offset before calibration at mid code, standard deviation over the seeds (transistors) | no limit | 2.025 | mV | tt, sigma of 20 samples | 2.025 | 2.0563 | measured on the schematic (stretch) |
 | Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off (transistors) | at least 10 | 14.306 | us | tt | 14.306 | 87.162 | met |
 | Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone (transistors) | at least 2 | 8.114 | us | fast_hot | 8.114 | 12.729 | met |
 | Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp (transistors) | at most 100 | 68.506 | us | slow_cold vdd=1.62 | 63.506 | 68.506 | met |
-| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration (transistors) | at most 1 | 0.79632 | mV | slow_cold vdd=1.62 | 0.030373 | 0.79632 | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration (transistors) | at most 1 | 0.8418 | mV | slow_cold vdd=1.62 | 0.00055143 | 0.8418 | met |
 | Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro (transistors) | at most 1.62 | 1.5594 | V | tt | 1.5521 | 1.5594 | met on the schematic |
 | Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp (transistors) | at least 20 | 44.824 | mV | slow_cold | 44.824 | 46.98 | met on the schematic |
 | Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp (transistors) | at least 0 | 155.6 | mV | fast_hot | 155.6 | 219.33 | met on the schematic |
