@@ -46,4 +46,13 @@ xhold_nd hold_q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xout_n cmp q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the kit buffer on cmp
 xout_p cmp q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS width for equal edges
 
+* wire estimates
+* 2 fF on each latch node of a compact cell, the same on both sides so that
+* they add no offset, and 5 fF on the strobe line to the tail and the resets
+cw_sp sp vss 2f
+cw_sn sn vss 2f
+cw_outp outp vss 2f
+cw_outn outn vss 2f
+cw_strobe_b strobe_b vss 5f
+
 .ends comparator

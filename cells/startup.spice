@@ -125,4 +125,24 @@ xsok_n2 sok_1 core_ok sok_2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as
 xsok_n3 sok_2 pg_ok vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=2.84 ps=2.84 $ as xsok_n1
 xsok_p supply_ok supply_ok_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsok_n supply_ok supply_ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire estimates
+* 5 fF for a net inside one group of devices, 10 fF for a net that runs
+* across the block, and 20 fF for the bias line to the four tails
+cw_lo_s lo_s vss 5f
+cw_kick kick vss 10f
+cw_hi_s hi_s vss 5f
+cw_hi_n hi_n vss 10f
+cw_nb nb vss 20f
+cw_pb pb vss 10f
+cw_tap tap vss 10f
+cw_d1 d1 vss 5f
+cw_d2a d2a vss 5f
+cw_dc_a dc_a vss 5f
+cw_dc_b dc_b vss 5f
+cw_det_out det_out vss 5f
+cw_det_hi det_hi vss 10f
+cw_pg_ok pg_ok vss 10f
+cw_core_ok core_ok vss 10f
+cw_supply_ok supply_ok vss 10f
 .ends startup
