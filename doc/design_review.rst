@@ -65,7 +65,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R1
      - On the 1 us ramp a detector referred to VREF alone lets supply_ok rise with the supply, so a random controller state is never cleared.
      - serious
-     - supply_ok is gated by the detector, the core current window and pg above its floor. The controller is powered up from random flop states in the logic bench (Verilator with every flop random, 8 fixed seeds), which checks its reset and its code. d_cosim cannot start the controller from a random state, because the Verilator shim installed with ngspice passes no plusargs to the model. The powerup bench's reset_ns reads the first rise of supply_ok. With the wire estimates of C15 it rises after the logic supply is valid at tt and slow_cold (reset_ns 4450 and 6310 ns), but at fast_hot it rises at 0.43 us of the 1 us ramp, near 0.86 V (reset_ns -294 ns), so a reset at a valid logic supply is not shown at every corner.
+     - supply_ok is gated by the detector, the core current window and pg above its floor. The controller is powered up from random flop states in the logic bench (Verilator with every flop random, 8 fixed seeds), which checks its reset and its code. d_cosim cannot start the controller from a random state, because the Verilator shim installed with ngspice passes no plusargs to the model. The powerup bench's reset_ns reads the first rise of supply_ok. With the wire estimates of C15 it rises after the logic supply is valid at tt and slow_cold (reset_ns 4450 and 6310 ns), but at fast_hot it rises at 0.43 us of the 1 us ramp, near 0.86 V (reset_ns -294 ns), and at two ff crossings near 0.5 us, so a reset at a valid logic supply is not shown at every corner.
      - logic bench (logic_bench, logic_cases); Icarus reset test (logic_reset); open in ``signoff/pending``
    * - R2
      - On a 1 ms ramp at slow_cold the search runs between 1.53 and 1.57 V, where the amplifier's headroom is gone.
@@ -170,8 +170,8 @@ The first circuit was read again with its netlists, and run outside CI at more c
    * - C15
      - The start-up block and the comparator were simulated with junction areas but no wire estimates, which the specification asks of every schematic, and in the whole circuit supply_ok rose at 0.5 us of the 1 us ramp at tt, before the logic supply was valid.
      - minor
-     - Both cells now carry wire estimates (5 to 20 fF in the start-up block, 2 to 5 fF in the comparator, equal on both sides of the latch). With them supply_ok first rises at 5.3 us at tt and 7.2 us at slow_cold, after the supply is valid; at fast_hot it still rises at 0.43 us, which stays on the pending list as powerup_random_state.
-     - powerup bench's reset_ns at tt, slow_cold and fast_hot (single-bench runs on the cells of this entry); every row of the CI run named in ``runs/signoff_table.md``
+     - Both cells now carry wire estimates (5 to 20 fF in the start-up block, 2 to 5 fF in the comparator, equal on both sides of the latch). With them supply_ok first rises after the supply is valid at tt and slow_cold (5.3 and 7.2 us) and at five of the seven crossings (2.9 to 5.6 us), where before it rose near 0.5 us at six of them. At fast_hot, and at the two ff crossings at 1.62 V, it still rises near 0.5 us, so the early rise is a race that the estimates only move; it stays on the pending list as powerup_random_state.
+     - powerup bench's reset_ns at tt, slow_cold and fast_hot (single-bench runs, revision 37ced75) and at the crossings (``runs/crossings.md``); every row of the CI run named in ``runs/signoff_table.md``
 
 Supply detector review
 ----------------------

@@ -61,7 +61,7 @@ Every figure below comes from the CI run of revision c8979d0 (`.ci/run` on a cle
 
 In the benches marked extracted core, the bandgap core is simulated from its extracted netlist and the amplifier, bias, start-up block and comparator from their schematics. The two trip rows marked schematic run the start-up block alone. What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp at three corners is recorded in `runs/ramp_1ms.txt`, and the shortest bench of each block at the crossings of the ranges in `runs/crossings.md`. Design failures met on the way are in `doc/failures.rst`, and the reviews with the tests that now cover each finding are in `doc/design_review.rst`.
 
-The power-up plot below was made by `make run` (the powerup bench at tt) on revision 7854f98, with the bandgap core from its extracted netlist, and the layout plot by `make layout-plot`.
+The power-up plot below was made by `make run` (the powerup bench at tt) on revision 37ced75, with the bandgap core from its extracted netlist, and the layout plot by `make layout-plot`.
 
 ![Power-up at typical](doc/powerup_tt.png)
 

@@ -1,6 +1,6 @@
 # Crossings
 
-Revision 7854f98, the bandgap core from its extracted netlist and the other blocks from their schematics, as the configuration gives them, nominal devices (no mismatch samples), run on 2026-12-25 by `make crossings`, which runs `signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0` for each pair below. The corners are in the configuration named. The result is signoff sim's exit status. The power-up also prints the row bias_typical, which the specification holds at the typical corner only, so at these corners it can read missed without a fault.
+Revision 37ced75, the bandgap core from its extracted netlist and the other blocks from their schematics, as the configuration gives them, nominal devices (no mismatch samples), run on 2026-12-25 by `make crossings`, which runs `signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0` for each pair below. The corners are in the configuration named. The result is signoff sim's exit status. The power-up also prints the row bias_typical, which the specification holds at the typical corner only, so at these corners it can read missed without a fault.
 
 | Block | Bench | Corner | Result | Figures and rows |
 |---|---|---|---|---|
@@ -18,24 +18,24 @@ Revision 7854f98, the bandgap core from its extracted netlist and the other bloc
 | error_amp | trim | fast_hot_passives_high | met | trim fast_hot_passives_high: vin_0_mv=21.857, vin_32_mv=-0.30597, vin_63_mv=-22.012, span_low_mv=22.163, span_high_mv=21.706, range_mv=21.706<br>row trim_range, met on the schematic: 21.7062 mV (at least 16) at fast_hot_passives_high |
 | error_amp | trim | fast_cold | met | trim fast_cold: vin_0_mv=26.221, vin_32_mv=-0.18645, vin_63_mv=-25.818, span_low_mv=26.407, span_high_mv=25.632, range_mv=25.632<br>row trim_range, met on the schematic: 25.6317 mV (at least 16) at fast_cold |
 | error_amp | trim | fs_hot_low | met | trim fs_hot_low: vin_0_mv=23.74, vin_32_mv=-0.7206, vin_63_mv=-25.649, span_low_mv=24.46, span_high_mv=24.929, range_mv=24.46<br>row trim_range, met on the schematic: 24.4605 mV (at least 16) at fs_hot_low |
-| startup | startup | slow_cold_high | met | startup slow_cold_high: start_us=11.645..32.77, lead_zero_us=24.807, lead_full_us=16.413<br>row startup, met: 32.77023 us (at most 100) at slow_cold_high; 2 values from 11.645 to 32.77<br>row startup_kick, met: 24.80722 us (at least 10) at slow_cold_high<br>row startup_push, met: 16.41258 us (at least 2) at slow_cold_high |
-| startup | startup | slow_cold_passives_low | met | startup slow_cold_passives_low: start_us=8.862..14.424, lead_zero_us=87.985, lead_full_us=5.2566<br>row startup, met: 14.42448 us (at most 100) at slow_cold_passives_low; 2 values from 8.862 to 14.424<br>row startup_kick, met: 87.98523 us (at least 10) at slow_cold_passives_low<br>row startup_push, met: 5.256647 us (at least 2) at slow_cold_passives_low |
-| startup | startup | slow_hot | met | startup slow_hot: start_us=11.841..20.053, lead_zero_us=40.596, lead_full_us=28.565<br>row startup, met: 20.05331 us (at most 100) at slow_hot; 2 values from 11.841 to 20.053<br>row startup_kick, met: 40.59581 us (at least 10) at slow_hot<br>row startup_push, met: 28.56503 us (at least 2) at slow_hot |
-| startup | startup | fast_hot_low | met | startup fast_hot_low: start_us=9.8768..14.832, lead_zero_us=24.55, lead_full_us=12.493<br>row startup, met: 14.83233 us (at most 100) at fast_hot_low; 2 values from 9.8768 to 14.832<br>row startup_kick, met: 24.5504 us (at least 10) at fast_hot_low<br>row startup_push, met: 12.49278 us (at least 2) at fast_hot_low |
-| startup | startup | fast_hot_passives_high | met | startup fast_hot_passives_high: start_us=13.956..19.554, lead_zero_us=40.409, lead_full_us=21.025<br>row startup, met: 19.55367 us (at most 100) at fast_hot_passives_high; 2 values from 13.956 to 19.554<br>row startup_kick, met: 40.40861 us (at least 10) at fast_hot_passives_high<br>row startup_push, met: 21.02505 us (at least 2) at fast_hot_passives_high |
-| startup | startup | fast_cold | met | startup fast_cold: start_us=8.9668..25.291, lead_zero_us=13.523, lead_full_us=5.4507<br>row startup, met: 25.2909 us (at most 100) at fast_cold; 2 values from 8.9668 to 25.291<br>row startup_kick, met: 13.52271 us (at least 10) at fast_cold<br>row startup_push, met: 5.450715 us (at least 2) at fast_cold |
-| startup | startup | fs_hot_low | met | startup fs_hot_low: start_us=9.0761..13.993, lead_zero_us=21.384, lead_full_us=10.904<br>row startup, met: 13.99259 us (at most 100) at fs_hot_low; 2 values from 9.0761 to 13.993<br>row startup_kick, met: 21.38361 us (at least 10) at fs_hot_low<br>row startup_push, met: 10.90392 us (at least 2) at fs_hot_low |
+| startup | startup | slow_cold_high | met | startup slow_cold_high: start_us=11.731..32.839, lead_zero_us=24.721, lead_full_us=16.343<br>row startup, met: 32.83913 us (at most 100) at slow_cold_high; 2 values from 11.731 to 32.839<br>row startup_kick, met: 24.72118 us (at least 10) at slow_cold_high<br>row startup_push, met: 16.34265 us (at least 2) at slow_cold_high |
+| startup | startup | slow_cold_passives_low | met | startup slow_cold_passives_low: start_us=8.7581..14.362, lead_zero_us=88.083, lead_full_us=5.3182<br>row startup, met: 14.36202 us (at most 100) at slow_cold_passives_low; 2 values from 8.7581 to 14.362<br>row startup_kick, met: 88.08277 us (at least 10) at slow_cold_passives_low<br>row startup_push, met: 5.318235 us (at least 2) at slow_cold_passives_low |
+| startup | startup | slow_hot | met | startup slow_hot: start_us=11.892..19.981, lead_zero_us=40.546, lead_full_us=28.648<br>row startup, met: 19.98144 us (at most 100) at slow_hot; 2 values from 11.892 to 19.981<br>row startup_kick, met: 40.54615 us (at least 10) at slow_hot<br>row startup_push, met: 28.64846 us (at least 2) at slow_hot |
+| startup | startup | fast_hot_low | met | startup fast_hot_low: start_us=9.8169..14.801, lead_zero_us=24.61, lead_full_us=12.524<br>row startup, met: 14.80137 us (at most 100) at fast_hot_low; 2 values from 9.8169 to 14.801<br>row startup_kick, met: 24.61012 us (at least 10) at fast_hot_low<br>row startup_push, met: 12.52396 us (at least 2) at fast_hot_low |
+| startup | startup | fast_hot_passives_high | met | startup fast_hot_passives_high: start_us=14.289..19.391, lead_zero_us=40.075, lead_full_us=21.189<br>row startup, met: 19.39055 us (at most 100) at fast_hot_passives_high; 2 values from 14.289 to 19.391<br>row startup_kick, met: 40.07496 us (at least 10) at fast_hot_passives_high<br>row startup_push, met: 21.18863 us (at least 2) at fast_hot_passives_high |
+| startup | startup | fast_cold | met | startup fast_cold: start_us=9.0332..25.351, lead_zero_us=13.457, lead_full_us=5.4104<br>row startup, met: 25.3513 us (at most 100) at fast_cold; 2 values from 9.0332 to 25.351<br>row startup_kick, met: 13.45661 us (at least 10) at fast_cold<br>row startup_push, met: 5.410352 us (at least 2) at fast_cold |
+| startup | startup | fs_hot_low | met | startup fs_hot_low: start_us=9.0915..13.841, lead_zero_us=21.368, lead_full_us=11.056<br>row startup, met: 13.84062 us (at most 100) at fs_hot_low; 2 values from 9.0915 to 13.841<br>row startup_kick, met: 21.36822 us (at least 10) at fs_hot_low<br>row startup_push, met: 11.05601 us (at least 2) at fs_hot_low |
 | bias | followers | slow_cold_high | met | followers slow_cold_high: vref_op_v=1.2361, floor_overshoot_pct=0, floor_settle_ns=142, trim_overshoot_pct=0.0017783, trim_settle_ns=192<br>row floor_loop_overshoot, met on the schematic: 0 % (at most 10) at slow_cold_high<br>row trim_loop_overshoot, met on the schematic: 0.001778299 % (at most 10) at slow_cold_high |
 | bias | followers | slow_cold_passives_low | met | followers slow_cold_passives_low: vref_op_v=1.2352, floor_overshoot_pct=0, floor_settle_ns=152, trim_overshoot_pct=0.0027988, trim_settle_ns=242<br>row floor_loop_overshoot, met on the schematic: 0 % (at most 10) at slow_cold_passives_low<br>row trim_loop_overshoot, met on the schematic: 0.002798766 % (at most 10) at slow_cold_passives_low |
 | bias | followers | slow_hot | met | followers slow_hot: vref_op_v=1.2377, floor_overshoot_pct=4.4751e-07, floor_settle_ns=252, trim_overshoot_pct=1.9624e-05, trim_settle_ns=232<br>row floor_loop_overshoot, met on the schematic: 4.475067e-07 % (at most 10) at slow_hot<br>row trim_loop_overshoot, met on the schematic: 1.962426e-05 % (at most 10) at slow_hot |
-| bias | followers | fast_hot_low | met | followers fast_hot_low: vref_op_v=1.24, floor_overshoot_pct=1.2897e-11, floor_settle_ns=152, trim_overshoot_pct=0.00038442, trim_settle_ns=149.76<br>row floor_loop_overshoot, met on the schematic: 1.289737e-11 % (at most 10) at fast_hot_low<br>row trim_loop_overshoot, met on the schematic: 0.0003844231 % (at most 10) at fast_hot_low |
-| bias | followers | fast_hot_passives_high | met | followers fast_hot_passives_high: vref_op_v=1.2389, floor_overshoot_pct=1.0485e-11, floor_settle_ns=242, trim_overshoot_pct=0.00011392, trim_settle_ns=232<br>row floor_loop_overshoot, met on the schematic: 1.048455e-11 % (at most 10) at fast_hot_passives_high<br>row trim_loop_overshoot, met on the schematic: 0.0001139246 % (at most 10) at fast_hot_passives_high |
-| bias | followers | fast_cold | met | followers fast_cold: vref_op_v=1.2353, floor_overshoot_pct=1.0878e-11, floor_settle_ns=92, trim_overshoot_pct=0.0049131, trim_settle_ns=122<br>row floor_loop_overshoot, met on the schematic: 1.08778e-11 % (at most 10) at fast_cold<br>row trim_loop_overshoot, met on the schematic: 0.004913107 % (at most 10) at fast_cold |
-| bias | followers | fs_hot_low | met | followers fs_hot_low: vref_op_v=1.2451, floor_overshoot_pct=0, floor_settle_ns=162.98, trim_overshoot_pct=0.00048173, trim_settle_ns=152<br>row floor_loop_overshoot, met on the schematic: 0 % (at most 10) at fs_hot_low<br>row trim_loop_overshoot, met on the schematic: 0.0004817278 % (at most 10) at fs_hot_low |
-| whole circuit with the comparator | powerup | slow_cold_high | a failed run or an unmet row | powerup slow_cold_high: idd_avg=4.8117e-05, ib1_avg=-3.5819e-06, ib2_avg=-3.5819e-06, idd_ua=48.117, ibias_ua=3.5819, vdd_valid=7.2727e-07, supply_ok_rise=5.3591e-07, reset_ns=-191.37, code=31, settle_us=67.386, vref_v=1.2293<br>row powerup_settle, met on the schematic: 67.3858 us (at most 100) at slow_cold_high<br>row supply_current, met on the schematic: 48.1174 uA (at most 100) at slow_cold_high<br>row bias_typical, missed on the schematic: 3.58187 uA (at least 4.75, at most 5.25) at slow_cold_high |
-| whole circuit with the comparator | powerup | slow_cold_passives_low | a failed run or an unmet row | powerup slow_cold_passives_low: idd_avg=5.9354e-05, ib1_avg=-4.7038e-06, ib2_avg=-4.7038e-06, idd_ua=59.354, ibias_ua=4.7038, vdd_valid=8.8889e-07, supply_ok_rise=6.0938e-07, reset_ns=-279.51, code=31, settle_us=64.286, vref_v=1.2287<br>row powerup_settle, met on the schematic: 64.28615 us (at most 100) at slow_cold_passives_low<br>row supply_current, met on the schematic: 59.354 uA (at most 100) at slow_cold_passives_low<br>row bias_typical, missed on the schematic: 4.70379 uA (at least 4.75, at most 5.25) at slow_cold_passives_low |
-| whole circuit with the comparator | powerup | slow_hot | a failed run or an unmet row | powerup slow_hot: idd_avg=6.3016e-05, ib1_avg=-5.583e-06, ib2_avg=-5.583e-06, idd_ua=63.016, ibias_ua=5.583, vdd_valid=8.8889e-07, supply_ok_rise=5.1545e-07, reset_ns=-373.44, code=31, settle_us=66.729, vref_v=1.2315<br>row powerup_settle, met on the schematic: 66.72892 us (at most 100) at slow_hot<br>row supply_current, met on the schematic: 63.0159 uA (at most 100) at slow_hot<br>row bias_typical, missed on the schematic: 5.58299 uA (at least 4.75, at most 5.25) at slow_hot |
-| whole circuit with the comparator | powerup | fast_hot_low | a failed run or an unmet row | powerup fast_hot_low: idd_avg=8.3407e-05, ib1_avg=-7.22e-06, ib2_avg=-7.22e-06, idd_ua=83.407, ibias_ua=7.22, vdd_valid=8.8889e-07, supply_ok_rise=4.4065e-06, reset_ns=3517.7, code=31, settle_us=65.112, vref_v=1.2329<br>row powerup_settle, met on the schematic: 65.11226 us (at most 100) at fast_hot_low<br>row supply_current, met on the schematic: 83.4071 uA (at most 100) at fast_hot_low<br>row bias_typical, missed on the schematic: 7.22003 uA (at least 4.75, at most 5.25) at fast_hot_low |
-| whole circuit with the comparator | powerup | fast_hot_passives_high | a failed run or an unmet row | powerup fast_hot_passives_high: idd_avg=6.3177e-05, ib1_avg=-5.5947e-06, ib2_avg=-5.5947e-06, idd_ua=63.176, ibias_ua=5.5947, vdd_valid=8.8889e-07, supply_ok_rise=4.6596e-07, reset_ns=-422.93, code=31, settle_us=68.042, vref_v=1.232<br>row powerup_settle, met on the schematic: 68.04202 us (at most 100) at fast_hot_passives_high<br>row supply_current, met on the schematic: 63.1765 uA (at most 100) at fast_hot_passives_high<br>row bias_typical, missed on the schematic: 5.59469 uA (at least 4.75, at most 5.25) at fast_hot_passives_high |
-| whole circuit with the comparator | powerup | fast_cold | a failed run or an unmet row | powerup fast_cold: idd_avg=6.2985e-05, ib1_avg=-4.7351e-06, ib2_avg=-4.7351e-06, idd_ua=62.985, ibias_ua=4.7351, vdd_valid=7.2727e-07, supply_ok_rise=4.5298e-07, reset_ns=-274.29, code=31, settle_us=65.697, vref_v=1.2274<br>row powerup_settle, met on the schematic: 65.69741 us (at most 100) at fast_cold<br>row supply_current, met on the schematic: 62.9853 uA (at most 100) at fast_cold<br>row bias_typical, missed on the schematic: 4.73513 uA (at least 4.75, at most 5.25) at fast_cold |
-| whole circuit with the comparator | powerup | fs_hot_low | a failed run or an unmet row | powerup fs_hot_low: idd_avg=8.417e-05, ib1_avg=-7.3595e-06, ib2_avg=-7.3595e-06, idd_ua=84.17, ibias_ua=7.3595, vdd_valid=8.8889e-07, supply_ok_rise=4.6083e-07, reset_ns=-428.06, code=31, settle_us=64.375, vref_v=1.2374<br>row powerup_settle, met on the schematic: 64.37494 us (at most 100) at fs_hot_low<br>row supply_current, met on the schematic: 84.1702 uA (at most 100) at fs_hot_low<br>row bias_typical, missed on the schematic: 7.35955 uA (at least 4.75, at most 5.25) at fs_hot_low |
+| bias | followers | fast_hot_low | met | followers fast_hot_low: vref_op_v=1.24, floor_overshoot_pct=1.2897e-11, floor_settle_ns=152, trim_overshoot_pct=0.00038446, trim_settle_ns=152<br>row floor_loop_overshoot, met on the schematic: 1.289737e-11 % (at most 10) at fast_hot_low<br>row trim_loop_overshoot, met on the schematic: 0.0003844638 % (at most 10) at fast_hot_low |
+| bias | followers | fast_hot_passives_high | met | followers fast_hot_passives_high: vref_op_v=1.2389, floor_overshoot_pct=1.0485e-11, floor_settle_ns=242, trim_overshoot_pct=0.00011395, trim_settle_ns=230.06<br>row floor_loop_overshoot, met on the schematic: 1.048455e-11 % (at most 10) at fast_hot_passives_high<br>row trim_loop_overshoot, met on the schematic: 0.0001139476 % (at most 10) at fast_hot_passives_high |
+| bias | followers | fast_cold | met | followers fast_cold: vref_op_v=1.2353, floor_overshoot_pct=1.0878e-11, floor_settle_ns=92, trim_overshoot_pct=0.0049131, trim_settle_ns=122<br>row floor_loop_overshoot, met on the schematic: 1.08778e-11 % (at most 10) at fast_cold<br>row trim_loop_overshoot, met on the schematic: 0.004913102 % (at most 10) at fast_cold |
+| bias | followers | fs_hot_low | met | followers fs_hot_low: vref_op_v=1.2451, floor_overshoot_pct=0, floor_settle_ns=171.35, trim_overshoot_pct=0.00048233, trim_settle_ns=152<br>row floor_loop_overshoot, met on the schematic: 0 % (at most 10) at fs_hot_low<br>row trim_loop_overshoot, met on the schematic: 0.0004823327 % (at most 10) at fs_hot_low |
+| whole circuit with the comparator | powerup | slow_cold_high | a failed run or an unmet row | powerup slow_cold_high: idd_avg=4.8117e-05, ib1_avg=-3.5819e-06, ib2_avg=-3.5819e-06, idd_ua=48.117, ibias_ua=3.5819, vdd_valid=7.2727e-07, supply_ok_rise=5.557e-06, reset_ns=4829.7, code=31, settle_us=67.386, vref_v=1.2293<br>row powerup_settle, met on the schematic: 67.38649 us (at most 100) at slow_cold_high<br>row supply_current, met on the schematic: 48.1174 uA (at most 100) at slow_cold_high<br>row bias_typical, missed on the schematic: 3.58187 uA (at least 4.75, at most 5.25) at slow_cold_high |
+| whole circuit with the comparator | powerup | slow_cold_passives_low | a failed run or an unmet row | powerup slow_cold_passives_low: idd_avg=5.9354e-05, ib1_avg=-4.7038e-06, ib2_avg=-4.7038e-06, idd_ua=59.354, ibias_ua=4.7038, vdd_valid=8.8889e-07, supply_ok_rise=4.6639e-06, reset_ns=3775, code=31, settle_us=65.287, vref_v=1.2287<br>row powerup_settle, met on the schematic: 65.2873 us (at most 100) at slow_cold_passives_low<br>row supply_current, met on the schematic: 59.354 uA (at most 100) at slow_cold_passives_low<br>row bias_typical, missed on the schematic: 4.70379 uA (at least 4.75, at most 5.25) at slow_cold_passives_low |
+| whole circuit with the comparator | powerup | slow_hot | a failed run or an unmet row | powerup slow_hot: idd_avg=6.3016e-05, ib1_avg=-5.583e-06, ib2_avg=-5.583e-06, idd_ua=63.016, ibias_ua=5.583, vdd_valid=8.8889e-07, supply_ok_rise=2.8557e-06, reset_ns=1966.9, code=31, settle_us=66.722, vref_v=1.2315<br>row powerup_settle, met on the schematic: 66.72229 us (at most 100) at slow_hot<br>row supply_current, met on the schematic: 63.0159 uA (at most 100) at slow_hot<br>row bias_typical, missed on the schematic: 5.58299 uA (at least 4.75, at most 5.25) at slow_hot |
+| whole circuit with the comparator | powerup | fast_hot_low | a failed run or an unmet row | powerup fast_hot_low: idd_avg=8.3407e-05, ib1_avg=-7.22e-06, ib2_avg=-7.22e-06, idd_ua=83.407, ibias_ua=7.22, vdd_valid=8.8889e-07, supply_ok_rise=5.1523e-07, reset_ns=-373.65, code=31, settle_us=65.113, vref_v=1.2329<br>row powerup_settle, met on the schematic: 65.11339 us (at most 100) at fast_hot_low<br>row supply_current, met on the schematic: 83.4071 uA (at most 100) at fast_hot_low<br>row bias_typical, missed on the schematic: 7.22003 uA (at least 4.75, at most 5.25) at fast_hot_low |
+| whole circuit with the comparator | powerup | fast_hot_passives_high | a failed run or an unmet row | powerup fast_hot_passives_high: idd_avg=6.3177e-05, ib1_avg=-5.5947e-06, ib2_avg=-5.5947e-06, idd_ua=63.176, ibias_ua=5.5947, vdd_valid=8.8889e-07, supply_ok_rise=5.1635e-07, reset_ns=-372.54, code=31, settle_us=67.047, vref_v=1.232<br>row powerup_settle, met on the schematic: 67.04708 us (at most 100) at fast_hot_passives_high<br>row supply_current, met on the schematic: 63.1765 uA (at most 100) at fast_hot_passives_high<br>row bias_typical, missed on the schematic: 5.59469 uA (at least 4.75, at most 5.25) at fast_hot_passives_high |
+| whole circuit with the comparator | powerup | fast_cold | a failed run or an unmet row | powerup fast_cold: idd_avg=6.2985e-05, ib1_avg=-4.7351e-06, ib2_avg=-4.7351e-06, idd_ua=62.985, ibias_ua=4.7351, vdd_valid=7.2727e-07, supply_ok_rise=4.4107e-06, reset_ns=3683.5, code=31, settle_us=65.695, vref_v=1.2274<br>row powerup_settle, met on the schematic: 65.69494 us (at most 100) at fast_cold<br>row supply_current, met on the schematic: 62.9853 uA (at most 100) at fast_cold<br>row bias_typical, missed on the schematic: 4.73513 uA (at least 4.75, at most 5.25) at fast_cold |
+| whole circuit with the comparator | powerup | fs_hot_low | a failed run or an unmet row | powerup fs_hot_low: idd_avg=8.417e-05, ib1_avg=-7.3595e-06, ib2_avg=-7.3595e-06, idd_ua=84.17, ibias_ua=7.3595, vdd_valid=8.8889e-07, supply_ok_rise=2.9716e-06, reset_ns=2082.7, code=31, settle_us=64.375, vref_v=1.2374<br>row powerup_settle, met on the schematic: 64.37535 us (at most 100) at fs_hot_low<br>row supply_current, met on the schematic: 84.1702 uA (at most 100) at fs_hot_low<br>row bias_typical, missed on the schematic: 7.35955 uA (at least 4.75, at most 5.25) at fs_hot_low |
