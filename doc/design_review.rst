@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R2
      - On a 1 ms ramp at slow_cold the search runs between 1.53 and 1.57 V, where the amplifier's headroom is gone.
      - serious
-     - Calibration was measured outside CI to work down to 1.40 V at slow_cold and fast_hot (residual 0.31 and 0.28 mV, mid code, no mismatch, controller reset from the bench, schematic, revision e105def) and to fail at 1.35 V. The detector's falling trip is at least 1.4975 V over 20 seeds (CI run of c8979d0), and the 1 ms ramp calibrates once, at 1.62 V or more (``runs/ramp_1ms.txt``). That floor was not measured with an offset injected.
+     - Calibration was measured outside CI to work down to 1.40 V at slow_cold and fast_hot (residual 0.31 and 0.28 mV, mid code, no mismatch, controller reset from the bench, schematic, revision e105def) and to fail at 1.35 V. The detector's falling trip is at least 1.4974 V over 20 seeds (CI run of 19a8edf), and the 1 ms ramp calibrates once, at 1.62 V or more (``runs/ramp_1ms.txt``). That floor was not measured with an offset injected.
      - trip_fall_seeds (falling trip at least 1.45 V over 20 seeds); detector_fall_floor; ``make ramp-1ms`` in ``runs/ramp_1ms.txt``
    * - R3
      - A positive offset of 9 mV raises the VREF-referred threshold to 1.62 V, so supply_ok never rises and the part never calibrates.
@@ -190,7 +190,7 @@ The new supply detector was read, before it was simulated, against the specifica
    * - F1
      - Every millivolt of comparator offset moves the trip on vdd by 16 to 18 mV, so a 20 um2 pair spreads the trip by about 90 mV at 3 sigma, more than the window between the regulation floor and 1.62 V.
      - fatal
-     - Comparator pair of 240 um2 a side with resistor loads. Over 20 seeds the rising trip spans 1.542 to 1.581 V at 27 C and 1.540 to 1.582 V at 125 C (CI run of c8979d0).
+     - Comparator pair of 240 um2 a side with resistor loads. Over 20 seeds the rising trip spans 1.542 to 1.581 V at 27 C and 1.540 to 1.582 V at 125 C (CI run of 19a8edf).
      - trip_rise_seeds, trip_rise_hot_seeds, trip_fall_seeds
    * - F2
      - With a PMOS mirror load of standard threshold the first stage has no headroom at the cold trip.
@@ -201,7 +201,7 @@ The new supply detector was read, before it was simulated, against the specifica
      - The branch current in the top resistor gives the trip a tempco of 0.4 to 0.6 mV/C.
      - serious
      - Rd lowered to 875 kOhm so that the tempco is nulled on vdd, not on the tap.
-     - trip_rise_hot_seeds; rising trip 1.552 to 1.559 V over the three corners (CI run of c8979d0)
+     - trip_rise_hot_seeds; rising trip 1.552 to 1.560 V over the three corners (CI run of 19a8edf)
    * - F4
      - A PMOS pair comparing pg near ground with a 60 to 80 mV floor has no headroom.
      - serious
@@ -210,12 +210,12 @@ The new supply detector was read, before it was simulated, against the specifica
    * - F5
      - At ff and 125 C neither pg_ok nor core_ok sees the loss of regulation, which may follow VREF.
      - serious
-     - The regulation floor was measured on the whole macro, and the falling trip stays 156 mV or more above it (CI run of c8979d0). Calibration at 1.62 V and fast_hot works with +16 and -16 mV.
+     - The regulation floor was measured on the whole macro, and the falling trip stays 155 mV or more above it (CI run of 19a8edf). Calibration at 1.62 V and fast_hot works with +16 and -16 mV.
      - detector_fall_floor; offset_powerup at fast_hot
    * - F6
      - A minimum hysteresis switch cuts the hysteresis to about 25 mV at ss and -40 C.
      - minor
-     - w=20 switch, hysteresis 42 to 47 mV (CI run of c8979d0).
+     - w=20 switch, hysteresis 42 to 47 mV (CI run of 19a8edf).
      - trip_hysteresis, detector_hysteresis
    * - F7
      - Below the PNP turn-on the comparator's input vanishes and its output is undefined.
@@ -230,7 +230,7 @@ The new supply detector was read, before it was simulated, against the specifica
    * - F9
      - The current budget was understated.
      - minor
-     - The detector adds 7.6 uA at typical (schematic, revision e105def); the CI run of c8979d0 gives 61.7 uA in all.
+     - The detector adds 7.6 uA at typical (schematic, revision e105def); the CI run of 19a8edf gives 61.7 uA in all.
      - supply_current
    * - F10
      - supply_ok rises on conduction, before the loop is in regulation.

@@ -86,7 +86,7 @@ At fast_hot the power-up never finished. During the search amp_out sits near vdd
 Trim step wrong at large offsets
 --------------------------------
 
-With -16 mV on the b side of the pair at typical, the single search ended at code 52 where the closed-loop null was at code 54.2, and offsets of 13 to 16 mV at other corners were left with 1.3 to 1.6 mV. The search runs in hold at the uncalibrated current, which differs from the calibrated one by Vos/(VT ln 8). The pair's gm and the DAC unit follow that error in different shares, so the step was wrong by a share that grows with the offset. The controller now releases the loop after the first search, lets it settle for 8 cycles on the first code, and runs a second search of the four low bits over code - 8 to code + 7, clamped to 0 to 63, at the current that the loop will keep. With -16 mV at typical the result was code 54 and 0.054 mV (schematic, revision b403523, before the new detector and the extracted core; the CI run of c8979d0 gives 0.0006 to 0.842 mV with +16 and -16 mV at the three corners). If you shorten the settling wait, the second search again runs at the wrong current. The second search still carries a smaller share of the same error. With +16 mV at slow_cold the first search ended at code 4, five codes from the null, the loop settled there with x - y at +3.4 mV, and the second search, at that current, kept code 9 where code 8 was nearer, which left 0.80 mV (revision 7717afd, a copy of the offset power-up bench that writes the trials). Deriving the DAC unit from the tail's line, so that the step no longer depends on the current, would remove the rest; it is not built.
+With -16 mV on the b side of the pair at typical, the single search ended at code 52 where the closed-loop null was at code 54.2, and offsets of 13 to 16 mV at other corners were left with 1.3 to 1.6 mV. The search runs in hold at the uncalibrated current, which differs from the calibrated one by Vos/(VT ln 8). The pair's gm and the DAC unit follow that error in different shares, so the step was wrong by a share that grows with the offset. The controller now releases the loop after the first search, lets it settle for 8 cycles on the first code, and runs a second search of the four low bits over code - 8 to code + 7, clamped to 0 to 63, at the current that the loop will keep. With -16 mV at typical the result was code 54 and 0.054 mV (schematic, revision b403523, before the new detector and the extracted core; the CI run of 19a8edf gives 0.0006 to 0.842 mV with +16 and -16 mV at the three corners). If you shorten the settling wait, the second search again runs at the wrong current. The second search still carries a smaller share of the same error. With +16 mV at slow_cold the first search ended at code 4, five codes from the null, the loop settled there with x - y at +3.4 mV, and the second search, at that current, kept code 9 where code 8 was nearer, which left 0.80 mV (revision 7717afd, a copy of the offset power-up bench that writes the trials). Deriving the DAC unit from the tail's line, so that the step no longer depends on the current, would remove the rest; it is not built.
 
 Held comparison half a code low
 -------------------------------
@@ -106,12 +106,12 @@ At ff, 1.62 V and 125 C (res and cap low) supply_ok never rose. The first detect
 Detector referred to VREF
 -------------------------
 
-The first detector compared a share of vdd with VREF, which carries the uncalibrated offset times the core's gain of about 9.9. With +12 or +16 mV of offset at slow_cold supply_ok never rose, and on a slow ramp at slow_cold the collapsed VREF let supply_ok pass at 1.135 V, so a whole search ran with pg at ground. The threshold now comes from the start-up block's own PNP pair (one unit against eight, with its own resistors), and the rising trip is 1.552 to 1.559 V at the three corners without mismatch (CI run of c8979d0, extracted core). supply_ok also needs the core current inside its window and pg above its floor. If you move the divider, keep the falling trip above 1.45 V over mismatch, since calibration stops working between 1.35 and 1.40 V.
+The first detector compared a share of vdd with VREF, which carries the uncalibrated offset times the core's gain of about 9.9. With +12 or +16 mV of offset at slow_cold supply_ok never rose, and on a slow ramp at slow_cold the collapsed VREF let supply_ok pass at 1.135 V, so a whole search ran with pg at ground. The threshold now comes from the start-up block's own PNP pair (one unit against eight, with its own resistors), and the rising trip is 1.552 to 1.560 V at the three corners without mismatch (CI run of 19a8edf, extracted core). supply_ok also needs the core current inside its window and pg above its floor. If you move the divider, keep the falling trip above 1.45 V over mismatch, since calibration stops working between 1.35 and 1.40 V.
 
 Hysteresis switch across the wrong resistor
 -------------------------------------------
 
-The hysteresis switch of the first detector shorted the top resistor of the divider instead of the hysteresis segment, so the falling trip was near 1.29 V instead of 1.45 V. The hysteresis resistor is now at the vdd end with a w=20 switch, whose on-resistance stays under a twentieth of it at ss and -40 C, and the hysteresis is 42 to 47 mV (CI run of c8979d0).
+The hysteresis switch of the first detector shorted the top resistor of the divider instead of the hysteresis segment, so the falling trip was near 1.29 V instead of 1.45 V. The hysteresis resistor is now at the vdd end with a w=20 switch, whose on-resistance stays under a twentieth of it at ss and -40 C, and the hysteresis is 42 to 47 mV (CI run of 19a8edf).
 
 Detector comparator collapsed at low supply
 -------------------------------------------
@@ -136,7 +136,7 @@ signoff's start-up file sets ngbehavior=hsa, and under it a falling DC sweep of 
 Start-up kick locked against the amplifier at slow_cold
 -------------------------------------------------------
 
-With -16 mV of pair offset at slow_cold the power-up never reached its operating point, and VREF stayed near 0.89 V while the kick fired every 0.3 us. The 1/1 pull-down drew 91 uA and, in the sense's release delay, pulled pg from 0.69 to 0.36 V, past the operating point at 0.42 V, so a core branch carried 6.6 uA where the loop settles at 2.3 uA. The amplifier answered that overshoot with its tail raised to 2.6 uA by the low pg, and the Miller capacitor dragged drain_b from 0.88 to 0.55 V, so the second stage drove pg back to 0.69 V, where the bank is off. Back on its 0.28 uA floor, with only about 14 mV of input beyond the offset, the first stage could not turn the second stage off before the sense tripped again. The pull-down is now 0.42/4 and draws 11 uA, the same case settles after five kicks, and the offset power-up is done at 68.5 us (CI run of c8979d0). A 0.42/8 device also settles, but its lead over the unaided start-up at typical fell to 13.1 us, and a lower trip of the low-current sense did not help. The weaker kick slows the start from the full-current state at typical and fast_hot (26.2 and 21.5 us in the CI run of c8979d0), because the amplifier throws the core to near zero current when the clamp lets go. If you strengthen the pull-down, rerun this case first.
+With -16 mV of pair offset at slow_cold the power-up never reached its operating point, and VREF stayed near 0.89 V while the kick fired every 0.3 us. The 1/1 pull-down drew 91 uA and, in the sense's release delay, pulled pg from 0.69 to 0.36 V, past the operating point at 0.42 V, so a core branch carried 6.6 uA where the loop settles at 2.3 uA. The amplifier answered that overshoot with its tail raised to 2.6 uA by the low pg, and the Miller capacitor dragged drain_b from 0.88 to 0.55 V, so the second stage drove pg back to 0.69 V, where the bank is off. Back on its 0.28 uA floor, with only about 14 mV of input beyond the offset, the first stage could not turn the second stage off before the sense tripped again. The pull-down is now 0.42/4 and draws 11 uA, the same case settles after five kicks, and the offset power-up is done at 67.5 us (CI run of 19a8edf). A 0.42/8 device also settles, but its lead over the unaided start-up at typical fell to 13.1 us, and a lower trip of the low-current sense did not help. The weaker kick slows the start from the full-current state at typical and fast_hot (26.2 and 21.4 us in the CI run of 19a8edf), because the amplifier throws the core to near zero current when the clamp lets go. If you strengthen the pull-down, rerun this case first.
 
 Slow ramp at fast_hot landed one code away
 ------------------------------------------
@@ -146,4 +146,4 @@ On the 1 ms supply ramp at fast_hot the part calibrated once, at 1.666 V, but ke
 Residual read before the loop had settled
 -----------------------------------------
 
-The power-up bench with an offset injected read x - y 4 to 5 us after done and had no second window. When hold opens, VREF climbs back from its held level, about 1.20 V, to 1.228 V, and at slow_cold with -16 mV of offset x - y went from 0.18 mV at 5 us to 0.26 mV at 8 us, where it stays (offset_powerup at slow_cold, and a copy of its deck run to 60 us after done, not committed). The case came out when that bench was folded into the offset bench, whose second window failed the run by 0.13 mV. The offset bench now reads the residual 9 to 10 us after done and checks it against 14 to 15 us, for the seeded runs and the injected cases alike; the injected cases then leave 0.0006 to 0.842 mV at the three corners (CI run of c8979d0). If you shorten the core loop's recovery from hold, you can move the windows back.
+The power-up bench with an offset injected read x - y 4 to 5 us after done and had no second window. When hold opens, VREF climbs back from its held level, about 1.20 V, to 1.228 V, and at slow_cold with -16 mV of offset x - y went from 0.18 mV at 5 us to 0.26 mV at 8 us, where it stays (offset_powerup at slow_cold, and a copy of its deck run to 60 us after done, not committed). The case came out when that bench was folded into the offset bench, whose second window failed the run by 0.13 mV. The offset bench now reads the residual 9 to 10 us after done and checks it against 14 to 15 us, for the seeded runs and the injected cases alike; the injected cases then leave 0.0006 to 0.842 mV at the three corners (CI run of 19a8edf). If you shorten the core loop's recovery from hold, you can move the windows back.

@@ -34,12 +34,12 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 ## Results
 
-Every figure below comes from the CI run of revision c8979d0 (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples. The bandgap core is drawn and simulated from its extracted netlist in every bench; the other blocks are schematics of kit transistors, with the controller through d_cosim where the bench needs it. There is no model yet.
+Every figure below comes from the CI run of revision 19a8edf (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples. The bandgap core is drawn and simulated from its extracted netlist in every bench; the other blocks are schematics of kit transistors, with the controller through d_cosim where the bench needs it. There is no model yet.
 
 | Figure | Specification | Range over the corners | Worst, where | Source |
 |---|---|---|---|---|
 | VREF after calibration at 27 C | 1.14 to 1.26 V | 1.2331 V | tt | extracted core, other blocks schematic |
-| VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2132 to 1.2557 V, at most 1.83% from typical | tt sample 15 | extracted core, other blocks schematic |
+| VREF, -40 to 125 C, 60 seeded runs | within 3% of typical | 1.2132 to 1.2557 V, at most 1.83% from typical (the run's goal figure vref_spread_pct) | tt sample 15 | extracted core, other blocks schematic |
 | Box tempco, -40 to 125 C, calibrated at 27 C | at most 75 ppm/C | 24.7 to 29.7 ppm/C | fast_hot | extracted core, other blocks schematic |
 | Box tempco over 20 seeds (stretch) | at most 60 ppm/C | 13.1 to 62.8 ppm/C, 1 of 20 above | tt sample 6 | extracted core, other blocks schematic |
 | Residual offset after calibration, 60 runs | at most 1 mV | 0.001 to 0.565 mV | fast_hot sample 9 | extracted core, other blocks schematic |
@@ -47,16 +47,16 @@ Every figure below comes from the CI run of revision c8979d0 (`.ci/run` on a cle
 | Offset before calibration, mid code, 60 runs | none | -4.80 to 3.00 mV, sigma 2.03 to 2.06 mV | | extracted core, other blocks schematic |
 | Input pair offset, sigma of 20 seeds | at most 4 mV | 1.92 mV | tt | extracted core, other blocks schematic |
 | Trim span from mid code, nearer end | at least 16 mV | 21.3 to 23.0 mV | tt | extracted core, other blocks schematic |
-| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 64.1 to 68.4 us | slow_cold | extracted core, other blocks schematic |
-| Power-up with +16 and -16 mV injected, 1.62 V, done | at most 100 us | 63.5 to 68.5 us | slow_cold | extracted core, other blocks schematic |
+| Power-up to calibrated and settled, 1 us ramp | at most 100 us | 64.1 to 67.4 us | slow_cold | extracted core, other blocks schematic |
+| Power-up with +16 and -16 mV injected, 1.62 V, done | at most 100 us | 64.5 to 67.5 us | tt | extracted core, other blocks schematic |
 | Start-up from zero and from full current | at most 100 us | 9.2 to 26.2 us | tt | extracted core, other blocks schematic |
 | Supply current after calibration | at most 100 uA | 61.7 uA | tt | extracted core, other blocks schematic |
 | Bias output current, each | 4.75 to 5.25 uA | 5.10 uA | tt | extracted core, other blocks schematic |
 | DC PSRR at mid code | at least 40 dB | 56.2 to 62.3 dB | slow_cold | extracted core, other blocks schematic |
 | Loop phase margin, 10 pF on VREF | at least 50 deg | 75.1 to 79.5 deg | fast_hot | extracted core, other blocks schematic |
-| Supply detector rising trip, whole macro | at most 1.62 V | 1.552 to 1.559 V | tt | extracted core, other blocks schematic |
+| Supply detector rising trip, whole macro | at most 1.62 V | 1.552 to 1.560 V | tt | extracted core, other blocks schematic |
 | Supply detector rising trip, 20 seeds at 27 C and at 125 C | at most 1.62 V | 1.540 to 1.582 V | tt, 125 C | schematic, start-up block alone |
-| Supply detector falling trip, 20 seeds | at least 1.45 V | 1.498 to 1.536 V | tt | schematic, start-up block alone |
+| Supply detector falling trip, 20 seeds | at least 1.45 V | 1.497 to 1.536 V | tt | schematic, start-up block alone |
 | Controller bench | no failure, 64 cases or more | 0 failures in 263 cases | one run, no corners | model (the RTL around a behavioural amplifier and comparator) |
 
 In the benches marked extracted core, the bandgap core is simulated from its extracted netlist and the amplifier, bias, start-up block and comparator from their schematics. The two trip rows marked schematic run the start-up block alone. What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp at three corners is recorded in `runs/ramp_1ms.txt`, and the shortest bench of each block at the crossings of the ranges in `runs/crossings.md`. Design failures met on the way are in `doc/failures.rst`, and the reviews with the tests that now cover each finding are in `doc/design_review.rst`.
