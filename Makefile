@@ -13,7 +13,7 @@ GDS := $(BUILD)/gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 RAMP_CORNERS := tt=1.8 slow_cold=1.62 fast_hot=1.98
 
-.PHONY: cosim cosim-smoke logic run test ramp-1ms crossings layout layout-plot
+.PHONY: cosim cosim-smoke logic run test ramp-1ms crossings layout layout-plot model yield-200
 
 cosim: $(COSIM)/junctionref_cal_cosim.so
 
@@ -75,6 +75,19 @@ ramp-1ms: cosim layout
 # The record is written even when a run fails, and then the target fails.
 crossings: cosim layout
 	$(PYTHON) tools/run_crossings.py --config runs/crossings.toml --output runs/crossings.md --workers 4
+
+# Compile the Verilog-A model
+model: $(BUILD)/model/junctionref.osdi
+
+$(BUILD)/model/junctionref.osdi: model/junctionref.va
+	mkdir -p $(BUILD)/model
+	openvaf model/junctionref.va -o $@ > $(BUILD)/model/openvaf.log 2>&1 \
+		|| { cat $(BUILD)/model/openvaf.log; exit 1; }
+
+# Run 200 parts a corner through calibration on the model and record them
+yield-200: cosim layout model
+	$(PYTHON) tools/yield_200.py --config $(CONFIG) --output runs/yield_200.md --plot doc/yield_200.png \
+		--make-command "make yield-200 CONFIG=$(CONFIG)"
 
 # Draw the bandgap core
 layout: $(GDS)/bgr_core.gds

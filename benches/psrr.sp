@@ -47,5 +47,12 @@ ac lin 1 10 10
 let gain = mag(v(vref))
 let psrr_db = -20 * log10(gain)
 echo "psrr_db = $&psrr_db"
+
+* sweep the supply gain for the datasheet
+ac dec 10 1 100meg
+let psrr_curve = -20 * log10(mag(v(vref)))
+set wr_vecnames
+set wr_singlescale
+wrdata psrr.data psrr_curve
 .endc
 .end

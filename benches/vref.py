@@ -109,12 +109,12 @@ def buffer_library():
     return path
 
 
-def includes():
+def includes(blocks=BLOCKS):
     return INCLUDES.format(
         header=environment("SIGNOFF_HEADER"),
         netlist=environment("SIGNOFF_NETLIST"),
         root=ROOT,
-        blocks="".join(f'.include "{ROOT}/cells/{block}.spice"\n' for block in BLOCKS),
+        blocks="".join(f'.include "{ROOT}/cells/{block}.spice"\n' for block in blocks),
         buffers=buffer_library(),
     )
 
@@ -143,7 +143,7 @@ def value(text, name):
     return float(found[-1])
 
 
-def calibrate(folder):
+def calibrate(folder, blocks=BLOCKS):
     """Run the calibration and return its log and the level of each line."""
     controller = (ROOT / "benches" / "controller.spice").read_text()
     (folder / "controller.spice").write_text(controller.replace("$ROOT", str(ROOT)))
@@ -151,7 +151,7 @@ def calibrate(folder):
     for old, new in CALIBRATION_EDITS:
         if deck.count(old) != 1:
             fail(f"benches/offset.sp holds '{old.strip()}' {deck.count(old)} times, expected once")
-        deck = deck.replace(old, new.format(includes=includes()))
+        deck = deck.replace(old, new.format(includes=includes(blocks)))
     text = simulate(folder, "calibration.sp", deck)
 
     # Take each line to a rail, refusing one that had not settled
@@ -165,13 +165,13 @@ def calibrate(folder):
     return text, levels
 
 
-def sweep(folder, levels):
+def sweep(folder, levels, blocks=BLOCKS):
     sources = "".join(
         f"vkeep_{line} {line}_keep 0 {'{vdd}' if levels[line] else 0}\n"
         f"rkeep_{line} {line}_keep {line} 100\n" for line in LINES
     )
     deck = SWEEP.format(
-        includes=includes(),
+        includes=includes(blocks),
         sources=sources,
         level_lets="\n".join(f"let {line}_level = v({line})" for line in LINES),
         level_names=" ".join(f"{line}_level" for line in LINES),

@@ -73,6 +73,11 @@ Trim correction growing with temperature
 
 With the amplifier's tail on its own VGS/R reference, the pair's gm fell as 1/T, so a code's correction in millivolts grew by about 60% from slow_cold to fast_hot (trim span 19.7 mV at slow_cold, 32.2 mV at fast_hot). A seed with a few millivolts of pair offset, corrected at 27 C, then drifted by up to 1.5 mV at 125 C, and the box tempco over 20 seeds reached 115 ppm/C. The tail is again a mirror of the bank's PTAT iref_amp, which keeps gm and the correction flat (span 21.7 to 22.8 mV over the three corners), and the sinks follow the same line through a low-pass so that their ratio to the tail holds at DC. A 0.25 uA VGS/R floor into the line keeps the pair working while the bank is off.
 
+Calibrated seeds drifting over temperature
+------------------------------------------
+
+After the tail went back to the PTAT line, one seed of 20 at typical still had a box tempco of 62.8 ppm/C against the 60 ppm/C of the stretch row. That seed was calibrated 7 codes from mid, and its x - y moved by about 0.75 mV from -40 to 110 C after calibration while the nominal part moved by 0.1 mV. Threshold shifts planted one at a time in the closed loop showed where it came from. A pair offset stayed within 1% from -40 to 125 C, a load offset grew by 12%, and the correction of 7 codes fell by 12% from -40 to 70 C. The DAC unit current fell by 17% over the range while the pair's gm stayed within 8%. The trim reference summed its PTAT and VGS/R currents into a 4/2 device and mirrored the sum through a 0.84/10 device, and between those two geometries the ratio moved by 22% over temperature. The sum device is now 18 units of the output's own 0.84/10 geometry, and the sum is one third PTAT and two thirds VGS/R, which puts the unit current within 5% of the pair's gm over the range. The correction of 7 codes now moves by 6% at most, the trim span is 21.9 to 23.5 mV over the three corners, and the worst of the 20 seeds at typical has 45.2 ppm/C (vref bench, 20 samples at tt, on the cells of this entry). If you give the sum mirror two geometries again, the step follows temperature once more.
+
 Sink line settling too slowly
 -----------------------------
 

@@ -1,0 +1,3 @@
+all:
+	@echo "Running floorplan.tcl, stage 2_1_floorplan"
+	@exit 3

@@ -1,0 +1,5 @@
+all:
+	@echo "Running floorplan.tcl, stage 2_1_floorplan"
+
+run:
+	@true
