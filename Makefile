@@ -13,7 +13,7 @@ GDS := $(BUILD)/gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 RAMP_CORNERS := tt=1.8 slow_cold=1.62 fast_hot=1.98
 
-.PHONY: cosim cosim-smoke logic run test ramp-1ms crossings layout layout-plot model yield-200
+.PHONY: cosim cosim-smoke logic run test ramp-1ms crossings layout layout-plot model yield-200 datasheet
 
 cosim: $(COSIM)/junctionref_cal_cosim.so
 
@@ -88,6 +88,14 @@ $(BUILD)/model/junctionref.osdi: model/junctionref.va
 yield-200: cosim layout model
 	$(PYTHON) tools/yield_200.py --config $(CONFIG) --output runs/yield_200.md --plot doc/yield_200.png \
 		--make-command "make yield-200 CONFIG=$(CONFIG)"
+
+# Write the datasheet's curves and the results tables from a CI run
+# REVISION names the revision whose CI run left SPEC and runs/signoff_table.md.
+SPEC ?= $(BUILD)/signoff/junctionref/spec
+datasheet:
+	@test -n "$(REVISION)" || { echo "error: give REVISION, the revision of the CI run in $(SPEC)"; exit 1; }
+	$(PYTHON) tools/plot_datasheet.py --spec $(SPEC) --revision $(REVISION) --output doc
+	$(PYTHON) tools/datasheet_tables.py
 
 # Draw the bandgap core
 layout: $(GDS)/bgr_core.gds

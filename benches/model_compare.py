@@ -75,6 +75,10 @@ junctionref amplifier nulls at {temp:g} C
 {includes}
 .temp {temp:g}
 
+* Go straight to source stepping. Gmin stepping of the closed loop fails on
+* some seeds at fast_hot and -40 C, and the op then ends with no result.
+.option gminsteps=0
+
 vsup vdd 0 {{vdd}}
 {trim_sources}
 vhold hold 0 0
