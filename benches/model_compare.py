@@ -75,9 +75,10 @@ junctionref amplifier nulls at {temp:g} C
 {includes}
 .temp {temp:g}
 
-* Go straight to source stepping. Gmin stepping of the closed loop fails on
-* some seeds at fast_hot and -40 C, and the op then ends with no result.
-.option gminsteps=0
+* Shunt every node with 1 TOhm. Without it the closed-loop op fails on some
+* seeds at fast_hot and -40 C, and source stepping alone fails at tt there.
+.option rshunt=1e12
+
 
 vsup vdd 0 {{vdd}}
 {trim_sources}
