@@ -75,10 +75,11 @@ junctionref amplifier nulls at {temp:g} C
 {includes}
 .temp {temp:g}
 
-* Shunt every node with 1 TOhm. Without it the closed-loop op fails on some
-* seeds at fast_hot and -40 C, and source stepping alone fails at tt there.
-.option rshunt=1e12
-
+* Shunt every node with 100 GOhm, 10 pA a volt against the DAC's 9 nA units.
+* Without it the ops fail on some seeds at fast_hot and -40 C, with the start-up
+* block's detector PNPs singular, and no option of gmin or source stepping
+* served every seed tried.
+.option rshunt=1e11
 
 vsup vdd 0 {{vdd}}
 {trim_sources}
