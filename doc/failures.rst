@@ -152,3 +152,8 @@ Residual read before the loop had settled
 -----------------------------------------
 
 The power-up bench with an offset injected read x - y 4 to 5 us after done and had no second window. When hold opens, VREF climbs back from its held level, about 1.20 V, to 1.228 V, and at slow_cold with -16 mV of offset x - y went from 0.18 mV at 5 us to 0.26 mV at 8 us, where it stays (offset_powerup at slow_cold, and a copy of its deck run to 60 us after done, not committed). The case came out when that bench was folded into the offset bench, whose second window failed the run by 0.13 mV. The offset bench now reads the residual 9 to 10 us after done and checks it against 14 to 15 us, for the seeded runs and the injected cases alike; the injected cases then leave 0.0006 to 0.842 mV at the three corners (CI run of 19a8edf). If you shorten the core loop's recovery from hold, you can move the windows back.
+
+Model off by 0.7 mV at -40 C
+----------------------------
+
+The first model took the difference of VBE between Q1 and Q2 as PTAT with a quadratic term, and missed the transistors' VREF by 0.71 mV at -40 C at tt. In the core's own run that difference over T rose from 180.8 to 181.2 uV/K across the range, so the fit left 79 uV at -40 C, which the core's gain of 9.4 makes 0.7 mV. The law is now PTAT times a first and second order term in temperature, the fit leaves at most 2.4 uV over the three corners, and the model meets the transistors within 0.44 mV at the three corners.

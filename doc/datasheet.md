@@ -37,9 +37,8 @@ The controller and the macro are joined inside the IP by the lines below. They a
 | Supply ramp at power-up | 1 us |  | 1 ms | |
 | Clock | | 1 | | MHz |
 | Load on vref | | 10 | | pF |
-| Load on each bias output | | diode-connected pfet_01v8, W/L = 4/2, to vdd | | |
 
-The corners of every figure are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples where a row has samples.
+Each bias output is loaded in the benches by a diode-connected pfet_01v8 of W/L = 4/2 to vdd. The corners of every figure are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples where a row has samples.
 
 ## Calibration
 
@@ -52,7 +51,7 @@ Every figure below comes from the committed table of one CI run. The table is wr
 <!-- results table, written by tools/datasheet_tables.py from runs/signoff_table.md -->
 <!-- end of results table -->
 
-The bias current and the supply current are held to their limits at tt only, and their rows at every corner are printed without a limit. The gain from amplifier offset to VREF is measured on the closed loop as the change of VREF between codes 24 and 40 over the change of x - y.
+The bias outputs copy the core's branch current, which is PTAT (VT ln 8 / R1), so they are 5 uA at 27 C and follow temperature and the resistor's process spread at the other corners. The bias current and the supply current are held to their limits at tt only, and their rows at every corner are printed without a limit. The gain from amplifier offset to VREF is measured on the closed loop as the change of VREF between codes 24 and 40 over the change of x - y.
 
 ## Curves
 
