@@ -30,14 +30,15 @@ xmz2 zm zd zg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xrz zg vss vss sky130_fd_pr__res_high_po w=0.35 l=620 $ 0.6 MOhm gives 1 uA
 xcz zd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF makes zd the dominant pole of the follower loop, which rings without it
 xpzm zm zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS/R current in, low threshold leaves xmz2 its VDS
-xpzo zs zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.84 uA of VGS/R to the sum
-xpz2 zs pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.42 uA PTAT to the sum
+xpzo zs zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.58 uA of VGS/R to the sum
+xpz2 zs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.56 uA PTAT to the sum
 
 * sum mirror, 18 to 1
-* Two thirds VGS/R and one third PTAT make the step follow the pair's gm, within
-* 5% from -40 to 125 C at tt. The sum and output are units of one geometry,
-* because a 4/2 sum device against the 0.84/10 output moved the ratio by 22%
-* over temperature, and the step with it.
+* The sum and output are units of one geometry, because a 4/2 sum device against
+* the 0.84/10 output moved the ratio by 22% over temperature, and the step with
+* it. Equal PTAT and VGS/R parts keep the unit current within 1% from -40 to
+* 125 C at tt. Two thirds VGS/R followed the pair's gm more closely but made the
+* step depend on the loop's current, which the second search runs at.
 xmzs_1 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmzs_2 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmzs_3 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -56,7 +57,7 @@ xmzs_15 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.2
 xmzs_16 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmzs_17 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmzs_18 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 70 nA for the eight reference units, so the ends clear 16 mV at slow_cold
+xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 66 nA for the eight reference units, so the ends clear 16 mV at every corner
 
 * output mirror, low-voltage cascode with n = 1
 xpin nin pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA input

@@ -126,6 +126,14 @@ xsok_n3 sok_2 pg_ok vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.3
 xsok_p supply_ok supply_ok_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsok_n supply_ok supply_ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* power-up defaults
+* On a fast supply ramp the bias currents are too small to move these nodes, so
+* coupling sets them. Each capacitor holds its node at the level that keeps
+* supply_ok low until the circuit that drives the node can decide.
+xhold_kick vdd kick sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, four times kick's load to ground
+xhold_det_out det_out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, four times det_out's coupling to rising nodes
+xhold_pg_out pg_out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xhold_det_out
+
 * wire estimates
 * 5 fF for a net inside one group of devices, 10 fF for a net that runs
 * across the block, and 20 fF for the bias line to the four tails

@@ -65,8 +65,8 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R1
      - On the 1 us ramp a detector referred to VREF alone lets supply_ok rise with the supply, so a random controller state is never cleared.
      - serious
-     - supply_ok is gated by the detector, the core current window and pg above its floor. The controller is powered up from random flop states in the logic bench (Verilator with every flop random, 8 fixed seeds), which checks its reset and its code. d_cosim cannot start the controller from a random state, because the Verilator shim installed with ngspice passes no plusargs to the model. The powerup bench's reset_ns reads the first rise of supply_ok. With the wire estimates of C15 it rises after the logic supply is valid at tt and slow_cold (reset_ns 4450 and 6310 ns), but at fast_hot it rises at 0.43 us of the 1 us ramp, near 0.86 V (reset_ns -294 ns), and at two ff crossings near 0.5 us, so a reset at a valid logic supply is not shown at every corner.
-     - logic bench (logic_bench, logic_cases); Icarus reset test (logic_reset); open in ``signoff/pending``
+     - supply_ok is gated by the detector, the core current window and pg above its floor. The controller is powered up from random flop states in the logic bench (Verilator with every flop random, 8 fixed seeds), which checks its reset and its code. d_cosim cannot start the controller from a random state, because the Verilator shim installed with ngspice passes no plusargs to the model. The powerup bench's reset_ns reads the first rise of supply_ok. At fast_hot supply_ok first rose at 0.43 us of the 1 us ramp, near 0.8 V, and at two ff crossings near 0.5 us, because det_out and core_ok were set by coupling and by a race of the sense inverters before their circuits could decide (see "supply_ok rising before the logic supply" in the failures). Three 0.1 pF capacitors now hold kick, det_out and pg_out at the levels that keep supply_ok low, and supply_ok first rises after the supply has passed 1.44 V at every corner and crossing run.
+     - logic bench (logic_bench, logic_cases); Icarus reset test (logic_reset); powerup_reset_held (reset_ns at least 0 at every corner); ``runs/crossings.md``
    * - R2
      - On a 1 ms ramp at slow_cold the search runs between 1.53 and 1.57 V, where the amplifier's headroom is gone.
      - serious
@@ -220,8 +220,8 @@ The new supply detector was read, before it was simulated, against the specifica
    * - F7
      - Below the PNP turn-on the comparator's input vanishes and its output is undefined.
      - serious
-     - The second stage's output falls when it runs out of headroom, so det_hi reads low. At fast_hot supply_ok still rises near 0.86 V in the first microsecond of the 1 us ramp (see R1).
-     - detector bench read from 5 us; ``runs/ramp_1ms.txt``; R1 above
+     - The second stage's output falls when it runs out of headroom, so det_hi reads low at DC. On the 1 us ramp at fast_hot det_out was lifted by coupling near 0.8 V, and a 0.1 pF capacitor now holds it down (see R1). det_hi can still rise for about 0.3 us near 1.42 V at fast_hot while the first stage settles, and supply_ok stays low there because core_ok is low.
+     - detector bench read from 5 us; ``runs/ramp_1ms.txt``; powerup_reset_held; R1 above
    * - F8
      - The comparator's tail is at the edge of triode at 125 C.
      - minor
