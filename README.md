@@ -43,9 +43,9 @@ Every figure below comes from the CI run named above the table (`.ci/run` on a c
 
 In every bench that holds the bandgap core, the core is simulated from its extracted netlist and the amplifier, bias, start-up block and comparator from their schematics. The trip rows of the start-up block alone run its schematic. The model row compares the Verilog-A model with those transistors, and the flow rows come from the routed controller. What is not built, and every figure not yet met, is listed in `signoff/pending`, which CI prints. The 1 ms supply ramp at three corners is recorded in `runs/ramp_1ms.txt`, and the shortest bench of each block at the crossings of the ranges in `runs/crossings.md`. Design failures met on the way are in `doc/failures.rst`, and the reviews with the tests that now cover each finding are in `doc/design_review.rst`.
 
-The power-up plot below was made by `make run` (the powerup bench at tt) on revision 37ced75, with the bandgap core from its extracted netlist, and the layout plot by `make layout-plot`.
+The power-up plot below was made by `make datasheet` from the CI run named in the table (the powerup bench at tt, with the bandgap core from its extracted netlist), and the layout plot by `make layout-plot`. The datasheet carries the other curves.
 
-![Power-up at typical](doc/powerup_tt.png)
+![Power-up at typical](doc/powerup.png)
 
 ![Drawn core](doc/bgr_core_layout.png)
 
@@ -77,5 +77,6 @@ The first configuration holds the drawn core to its DRC, LVS and tempco rows, an
 | `make layout-plot` | draws the core and writes `doc/bgr_core_layout.png` |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges and writes `runs/crossings.md` |
 | `make test` | runs pytest on the measurements and tools |
+| `make datasheet REVISION=rev SPEC=folder` | writes the datasheet's curves from a CI run's spec folder and the results tables of the README and the datasheet from `runs/signoff_table.md` |
 | `make model` | compiles `model/junctionref.va` with OpenVAF into `build/model/junctionref.osdi` |
 | `make yield-200` | runs 200 parts a corner through calibration on the model and writes `runs/yield_200.md` and `doc/yield_200.png` |
