@@ -16,7 +16,6 @@ xs_hi hi_s pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=3 ad=1.09 as=1.09 pd=8.08
 xr_hi hi_s vss vss sky130_fd_pr__res_high_po w=0.35 l=337 $ 330 kOhm
 xhi_n_p hi_n hi_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crowbar current while hi_s moves slowly
 xhi_n_n hi_n hi_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhi_n_p
-xpush pg hi_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the full-current state
 * hi for core_ok, a minimum inverter
 xhi_p hi hi_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhi_n hi hi_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

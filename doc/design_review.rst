@@ -15,7 +15,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - 1
      - During the 1 us ramp the sense released pg at ground near VDD = 0.72 V, and with the second-stage sink biased from pg the core latched at 50 to 70 uA with VREF near 1.6 V.
      - fatal
-     - Two-sided current sense in the startup block (kick below about 1 uA, push above about three times nominal). The second-stage sink is no longer biased from pg (see S1).
+     - Two-sided current sense in the startup block (kick below about 1 uA, push above about three times nominal). The second-stage sink is no longer biased from pg (see S1). The push was later removed, since the amplifier leaves the full-current state (see the start-up push review).
      - startup bench from pg at vdd and at 0, every corner (rows startup); powerup bench (powerup_settle)
    * - 2
      - On a 1 ms ramp the search ran near VDD = 1.0 V, where the first stage has no headroom, and kept an arbitrary code.
@@ -120,8 +120,8 @@ The first circuit was read again with its netlists, and run outside CI at more c
    * - D5
      - The start-up row passed with the kick disabled, and its measurement printed a note and exited 0 when VREF ended outside its window.
      - serious
-     - The startup bench runs a second macro with the kick and push drivers shifted off, its rows require the drivers to leave each state sooner, the measurement exits 1 outside the window, and the planted start-up fault is described by the failure it causes (VREF settles at 1.300 V).
-     - startup, startup_kick, startup_push. The planted fault startup_kick_before_inverter leaves VREF at 0 V at slow_cold, where the bench exits non-zero, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``. A run with the push's drain moved off pg left the startup_push lead unchanged, and a run with only the kick shifted off gave the same lead as with both off (within 0.2 us at the three corners, revision 7717afd), so the full-current state is left by the amplifier and the kick, the row startup_push shows the kick, and the push's role is listed as open.
+     - The startup bench runs a second macro with the start-up block's pg drivers shifted off, its rows require the drivers to leave each state sooner, the measurement exits 1 outside the window, and the planted start-up fault is described by the failure it causes (VREF settles at 1.300 V).
+     - startup, startup_kick, startup_push. The planted fault startup_kick_before_inverter leaves VREF at 0 V at slow_cold, where the bench exits non-zero, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``. A run with the push's drain moved off pg left the startup_push lead unchanged, and a run with only the kick shifted off gave the same lead as with both off (within 0.2 us at the three corners, revision 7717afd), so the full-current state is left by the amplifier and the kick, and the row startup_push shows the kick. The push was then removed (see the start-up push review).
    * - C6
      - Offsets of 13 to 16 mV were left with 1.3 to 1.6 mV after calibration, because the search runs at the uncalibrated current.
      - serious
@@ -262,3 +262,38 @@ The amplifier's bias scheme (tail mirror on the bank's PTAT line with a VGS/R fl
      - minor
      - No change in this revision. A differential DAC, or a load sized for the tail's half less the mid-code trim current, and more first-stage gain would remove the drift.
      - tempco at every corner on the extracted core (tempco); tempco_seeds
+
+Start-up push review
+--------------------
+
+The start-up block's push (a PMOS from vdd to pg, switched on above about four times the nominal bank current) showed no effect in any run: with its driver shifted off, the full-current state ended as soon as with both drivers on. Its removal was read against the specification and a description of the start-up block alone, by hand calculation, before it was simulated. The reading worked the window's edges at both supplies, the full-current state at ss and -40 C and at ff and 125 C, a 60 us hold with pg on its capacitor, supply steps, an amplifier saturated when hold closes, the zero-current state, and the 1 us and 1 ms ramps. It showed no failing case, because the push acts only after hi has risen, so core_ok and supply_ok fall and the controller is reset whether the push is there or not. It named four points that decide whether the push mattered, listed below. The push is removed, and the high-current sense stays, since core_ok needs the window's upper edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Case
+     - Severity
+     - Answer
+     - Covered by
+   * - P1
+     - If hold could stay open while supply_ok is low, nothing but the amplifier could raise pg after a kick overshoot during hold, and the controller could stay in reset.
+     - none shown
+     - The controller's reset is asserted asynchronously by supply_ok through its synchroniser, and the reset clears hold, so the loop closes as soon as supply_ok falls.
+     - logic bench (logic_bench) and Icarus reset test (logic_reset)
+   * - P2
+     - An NMOS-only hold switch could not raise pg above about vdd - 0.7 V.
+     - none shown
+     - The hold switch is a transmission gate with a PMOS half.
+     - loop and powerup benches at fast_hot, where pg sits highest
+   * - P3
+     - With pg from 0 V at cold and low supply, the second stage's pull-up might lack headroom, at crossings not yet run.
+     - none shown
+     - The startup bench starts from pg at 0 V. It was run at the crossings, with an sf corner at -40 C and 1.62 V added for this case.
+     - startup rows at every corner; ``runs/crossings.md`` (sf_cold_low, fast_hot_low)
+   * - P4
+     - The push shortened a high-current excursion to tens of nanoseconds, short enough to miss the controller's clock.
+     - none shown
+     - Without the push an excursion holds supply_ok low until the amplifier returns, and the asynchronous reset restarts the calibration.
+     - logic bench (supply_ok interrupts); startup rows

@@ -16,7 +16,7 @@ With a Middlebrook probe at pg the loop showed a phase of -190 degrees at its 1 
 Relaxation between start-up kick and amplifier
 ----------------------------------------------
 
-After the hold-mode changes the core oscillated at typical and at slow_cold with pg between 0.58 and 0.97 V and the start-up kick firing every 2.5 us. The tail of the input pair was mirrored only from pg, so at low bank current the first stage carried a few hundred nanoamperes, could not follow the kick, and the Miller capacitor, dragged down by the kick, pushed pg back up. The fix was a 0.5 uA tail floor from the sink reference, which keeps the pair working at any pg. The floor is now a 0.25 uA VGS/R source of its own into the tail mirror's reference (see "Trim correction growing with temperature"). Note that the floor alone lifts the core out of the zero-current state at typical and fast_hot (in about 45 us at typical), and the amplifier leaves the full-current state on its own, so VREF reaching its window proves nothing about the start-up circuit. Only at slow_cold is the zero-current state stable without the kick. The startup bench therefore runs a second macro with the kick and push drivers shifted off, and its rows require the drivers to leave each state sooner.
+After the hold-mode changes the core oscillated at typical and at slow_cold with pg between 0.58 and 0.97 V and the start-up kick firing every 2.5 us. The tail of the input pair was mirrored only from pg, so at low bank current the first stage carried a few hundred nanoamperes, could not follow the kick, and the Miller capacitor, dragged down by the kick, pushed pg back up. The fix was a 0.5 uA tail floor from the sink reference, which keeps the pair working at any pg. The floor is now a 0.25 uA VGS/R source of its own into the tail mirror's reference (see "Trim correction growing with temperature"). Note that the floor alone lifts the core out of the zero-current state at typical and fast_hot (in about 45 us at typical), and the amplifier leaves the full-current state on its own, so VREF reaching its window proves nothing about the start-up circuit. Only at slow_cold is the zero-current state stable without the kick. The startup bench therefore runs a second macro with the pg drivers shifted off, and its rows require the drivers to leave each state sooner.
 
 Hold switch as a resistor at high pg
 ------------------------------------
@@ -133,7 +133,7 @@ The kit sets an instance delvto of +20.3 mV at ss and -20.3 mV at ff on nfet_01v
 High-current sense inside the loop's own current
 ------------------------------------------------
 
-At ff and 125 C with +16 mV of offset the loop legitimately runs about 12 uA a branch before calibration. The high-current sense then pushed pg against the amplifier, the two oscillated with a period of about 0.2 us, and calibration never ran. The sense resistor is now 330 kOhm, so the push trips near four times the nominal current.
+At ff and 125 C with +16 mV of offset the loop legitimately runs about 12 uA a branch before calibration. The high-current sense then pushed pg against the amplifier, the two oscillated with a period of about 0.2 us, and calibration never ran. The sense resistor is now 330 kOhm, so the sense trips near four times the nominal current. The push has since been removed, and the sense now sets only core_ok's upper edge.
 
 DC sweeps lose the detector's hysteresis under signoff
 ------------------------------------------------------

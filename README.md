@@ -9,7 +9,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 ```
                 ┌────────────┐  pg   ┌──────────────┐ a, b, c ┌──────────────┐
   startup ─────►│            ├──────►│ bias         ├────────►│ bgr_core     ├──► vref
-  kick, push,   │ error_amp  │       │ PMOS bank,   │         │ Q1, Q2 (8x), │
+  kick,         │ error_amp  │       │ PMOS bank,   │         │ Q1, Q2 (8x), │
   supply_ok,    │ trim DAC,  │◄──────┤ pg capacitor,├──► ibias1, ibias2     │
   core_ok       │ switches   │ iref  │ trim ref     │         │ Q3, R1, R2,  │
                 │            │◄─── x, y, input pair ──────────┤ input pair   │
@@ -27,7 +27,7 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 | bgr_core | `cells/bgr_core.spice`, drawn by `layout/bgr_core.py` | Q1, Q2 (8 units), Q3 and dummies in a 5 x 5 common-centroid array, R1 and R2 as res_high_po unit segments in one interleaved row with end dummies, the NMOS input pair as a common-centroid quad with dummies |
 | error_amp | `cells/error_amp.spice` | first-stage load, second stage, Miller compensation, the trim DAC with its centring unit and half-step cell, hold and short switches, the amplifier's tail and sink lines |
 | comparator | `cells/comparator.spice` | StrongARM with pfet_01v8_lvt inputs and an SR latch |
-| startup | `cells/startup.spice` | two-sided current sense (kick and push), supply detector with a PNP threshold of its own and hysteresis, pg floor comparator, supply_ok and core_ok |
+| startup | `cells/startup.spice` | two-sided current sense (a kick below the window, both edges for core_ok), supply detector with a PNP threshold of its own and hysteresis, pg floor comparator, supply_ok and core_ok |
 | bias | `cells/bias.spice` | PMOS bank on pg, pg capacitor, trim reference, bias output mirror |
 | analog top | `cells/junctionref_analog.spice` | the five blocks and the sky130_fd_sc_hd buffers on the controller's lines |
 | controller | `rtl/junctionref_cal.sv` | reset on supply_ok, start on core_ok, 8-cycle wait, hold, short, six trials at code minus one half, 8-cycle settle on that code, four trials over code - 8 to code + 7, done |
