@@ -23,7 +23,7 @@ BENCHES = [
     ("whole circuit with the comparator", "powerup"),
 ]
 CORNERS = ["slow_cold_high", "slow_cold_passives_low", "slow_hot", "fast_hot_low",
-           "fast_hot_passives_high", "fast_cold", "fs_hot_low"]
+           "fast_hot_passives_high", "fast_cold", "fs_hot_low", "sf_cold_low"]
 SIM_STATUS = {0: "met", 1: "a failed run or an unmet row", 2: "a configuration that cannot be read"}
 
 
