@@ -158,7 +158,7 @@ The power-up bench with an offset injected read x - y 4 to 5 us after done and h
 Model off by 0.7 mV at -40 C
 ----------------------------
 
-The first model took the difference of VBE between Q1 and Q2 as PTAT with a quadratic term, and missed the transistors' VREF by 0.71 mV at -40 C at tt. In the core's own run that difference over T rose from 180.8 to 181.2 uV/K across the range, so the fit left 79 uV at -40 C, which the core's gain of 9.4 makes 0.7 mV. The law is now PTAT times a first and second order term in temperature, the fit leaves at most 2.4 uV over the three corners, and the model meets the transistors within 0.44 mV at the three corners.
+The first model took the difference of VBE between Q1 and Q2 as PTAT with a quadratic term, and missed the transistors' VREF by 0.71 mV at -40 C at tt. In the core's own run that difference over T rose from 180.8 to 181.2 uV/K across the range, so the fit left 79 uV at -40 C, which the core's gain of 9.4 makes 0.7 mV. The law is now PTAT times a first and second order term in temperature, the fit leaves at most 2.4 uV over the three corners, and the model meets the transistors within 0.43 mV at the three corners (CI run of 8d7cd86).
 
 supply_ok rising before the logic supply
 ----------------------------------------

@@ -24,7 +24,7 @@ RULES = [
     (r"^Routed controller|^Worst (setup|hold) slack", "none", "routed controller netlist"),
     (r"start-up block alone|^Rising trip of the supply detector over mismatch|"
      r"^Falling trip of the supply detector over mismatch", "before", ALONE),
-    (r"^Rising trip|^Falling trip|^Start-up|state: VREF enters", "before", EXTRACTED),
+    (r"^Rising trip|^Falling trip|^Start-up|state: VREF enters|^supply_ok first rises", "before", EXTRACTED),
     (r"before calibration|^Input pair offset|^Trim span|^DC PSRR|^Core loop|^Overshoot|"
      r"^Gain from amplifier offset", "before", EXTRACTED),
     (r"after calibration|calibrated at 27 C|^Calibrated|^Box-method tempco over|^Bias output current|"

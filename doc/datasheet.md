@@ -49,6 +49,54 @@ After the supply detector's rising trip, supply_ok releases the controller's res
 Every figure below comes from the committed table of one CI run. The table is written into this file and into the README by `tools/datasheet_tables.py`, so each figure is typed once. The calibration column says whether the figure is taken before calibration (at mid code) or after it. The netlist column says what was simulated. In the rows marked "extracted core, other blocks schematic" the bandgap core comes from its extracted layout, and the amplifier, bias block, start-up block and comparator from their schematics.
 
 <!-- results table, written by tools/datasheet_tables.py from runs/signoff_table.md -->
+
+Figures of the CI run of revision 8d7cd86 (`runs/signoff_table.md`).
+
+| Figure | Limit | Range | Worst, where | Unit | Calibration | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Calibrated and within 2 mV of final VREF, from a 1 us supply ramp | at most 100 | 64.065 to 68.27 | 68.27, slow_cold | us | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state | at most 100 | 8.9969 to 25.912 | 25.912, tt | us | before calibration or at mid code | extracted core, other blocks schematic | met |
+| Supply current after calibration, including both bias outputs | at most 100 | 61.5 | 61.5, tt | uA | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Bias output current, each output | at least 4.75, at most 5.25 | 5.0984 | 5.0984, tt | uA | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Residual amplifier offset after calibration, magnitude | at most 1 | 0.0003335 to 0.56508 | 0.56508, fast_hot sample 9 | mV | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Amplifier offset before calibration, at mid code | no limit | -4.7834 to 3.6033 | -2.4557, tt sample 1 | mV | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Input pair offset, standard deviation | at most 4 | 1.7251 | 1.7251, tt, sigma of 20 samples | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Trim span from mid code to each end, input-referred at the held operating point | at least 16 | 20.078 to 22.61 | 20.078, tt | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| VREF at 27 C after calibration at 27 C | at least 1.14, at most 1.26 | 1.2333 | 1.2333, tt | V | after calibration | extracted core, other blocks schematic | met |
+| Lowest VREF from -40 to 125 C after calibration at 27 C | at least 1.14 | 1.2139 to 1.2476 | 1.2139, slow_cold sample 12 | V | after calibration | extracted core, other blocks schematic | met (stretch) |
+| Highest VREF from -40 to 125 C after calibration at 27 C | at most 1.26 | 1.2191 to 1.2532 | 1.2532, fast_hot sample 15 | V | after calibration | extracted core, other blocks schematic | met (stretch) |
+| Box-method tempco from -40 to 125 C, calibrated at 27 C | at most 75 | 23.709 to 28.206 | 28.206, fast_hot | ppm/C | after calibration | extracted core, other blocks schematic | met |
+| Box-method tempco over 20 mismatch seeds | at most 60 | 21.854 to 51.961 | 51.961, tt sample 4 | ppm/C | after calibration | extracted core, other blocks schematic | met (stretch) |
+| DC PSRR | at least 40 | 56.061 to 62.051 | 56.061, slow_cold | dB | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| DC PSRR at typical | at least 50 | 62.051 | 62.051, tt | dB | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic (stretch) |
+| Core loop phase margin with 10 pF on VREF | at least 50 | 75.125 to 79.544 | 75.125, fast_hot cload=10p | deg | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Verilog-A model against transistors, same code, at -40, 27 and 125 C | at most 1 | 0.1179 to 0.4267 | 0.4267, fast_hot | mV | after calibration | model against extracted core, other blocks schematic | met on the schematic |
+| Self-checking bench around the model, failed checks | at most 0 | 0 | 0, tt |  | no calibration | RTL with a behavioural amplifier | met |
+| Self-checking bench around the model, cases run | at least 64 | 263 | 263, tt |  | no calibration | RTL with a behavioural amplifier | met |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 | 0, tt |  | no calibration | RTL with a behavioural amplifier | met |
+| Routed controller, DRC and antenna violations | at most 0 | 0 | 0, tt |  | no calibration | routed controller netlist | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 796.25 | 796.25, tt | ns | no calibration | routed controller netlist | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1245 | 0.1245, tt | ns | no calibration | routed controller netlist | met |
+| supply_ok first rises this long after the supply passes 1.44 V on the 1 us ramp, so that the controller leaves reset at a working logic supply | at least 0 | 3140 to 6429.3 | 3140, fast_hot | ns | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Gain from amplifier offset to VREF, closed loop at codes 24 and 40 | no limit | 9.923 to 9.9428 | 9.9326, tt |  | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Supply current after calibration, including both bias outputs, at every corner | no limit | 44.683 to 87.707 | 61.5, tt | uA | after calibration | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Bias output current, each output, at every corner | no limit | 3.5744 to 7.5195 | 5.0984, tt | uA | after calibration | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Overshoot of the amplifier's current-floor follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin | at most 10 | 0 to 1.4879e-11 | 1.4879e-11, tt | % | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin | at most 10 | 0.00043459 to 0.0017763 | 0.0017763, slow_cold | % | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Amplifier offset before calibration at mid code, standard deviation over the seeds | no limit | 2.0361 to 2.1524 | 2.0483, tt, sigma of 20 samples | mV | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off | at least 10 | 14.522 to 87.122 | 14.522, tt | us | before calibration or at mid code | extracted core, other blocks schematic | met |
+| Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone | at least 2 | 8.0801 to 12.898 | 8.0801, fast_hot | us | before calibration or at mid code | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp | at most 100 | 63.505 to 68.505 | 68.505, slow_cold vdd=1.62 | us | after calibration | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration | at most 1 | 0.032063 to 0.50663 | 0.50663, slow_cold vdd=1.62 | mV | after calibration | extracted core, other blocks schematic | met |
+| Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro | at most 1.62 | 1.5536 to 1.5615 | 1.5615, tt | V | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp | at least 20 | 52.513 to 54.319 | 52.513, fast_hot | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp | at least 0 | 200.27 to 228.03 | 200.27, fast_hot | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Rising trip of the supply detector over mismatch, start-up block alone on a 1 mV/us ramp | at most 1.62 | 1.5388 to 1.5801 | 1.5801, tt sample 2 | V | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
+| Rising trip of the supply detector over mismatch at 125 C, where the threshold is highest | at most 1.62 | 1.5356 to 1.5812 | 1.5812, tt temp=125 sample 2 | V | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
+| Falling trip of the supply detector over mismatch, above 1.40 V, the lowest supply at which calibration still works at slow_cold and fast_hot | at least 1.45 | 1.4909 to 1.5312 | 1.4909, tt sample 13 | V | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
+| Rising trip less falling trip of the supply detector, start-up block alone on a 1 mV/us ramp | at least 20 | 47.105 to 48.954 | 47.105, fast_hot | mV | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
+| Falls of the supply detector's output after its rising trip and before the top of a 1 mV/us up-ramp, start-up block alone | at most 0 | 0 | 0, tt |  | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
+
 <!-- end of results table -->
 
 The bias outputs copy the core's branch current, which is PTAT (VT ln 8 / R1), so they are 5 uA at 27 C and follow temperature and the resistor's process spread at the other corners. The bias current and the supply current are held to their limits at tt only, and their rows at every corner are printed without a limit. The gain from amplifier offset to VREF is measured on the closed loop as the change of VREF between codes 24 and 40 over the change of x - y.
@@ -86,7 +134,7 @@ where dVBE is PTAT with a small quadratic correction, VBE3 follows VG0 + (T/T0)(
 
 The model bench (`benches/model_compare.py`) fits every parameter at each corner from block runs of the same corner: the core alone with forced branch currents of 5 and 6 uA from -40 to 125 C, and the amplifier's nulls at nine codes at -40, 27 and 125 C with pg held at its closed-loop level, and at the held point at 27 C. It then calibrates the whole circuit on transistors at 27 C and compares VREF at -40, 27 and 125 C with the same code. The model does not carry the mismatch of the PMOS bank, so a bank whose branches differ moves the transistors and not the model, and the model_vref row fails. The planted fault bank_branch_c_wide shows this.
 
-`make yield-200` draws 200 parts a corner from the amplifier's own seeded runs and runs them through the model's calibration and a temperature sweep. Its record is `runs/yield_200.md`, and its histograms are below.
+`make yield-200` draws 200 parts a corner from the amplifier's own seeded runs and runs them through the model's calibration and a temperature sweep. Its record is `runs/yield_200.md`, and its histograms are below. The record was made on revision 0ba8a6b, whose cells differ from those of the CI run above only by the start-up block's push, which the model's block runs hold off.
 
 ![Yield of 200 parts on the model](yield_200.png)
 
