@@ -130,14 +130,21 @@ The model solves the core's equations at the simulator's temperature:
     I    = (dVBE(T) - Vnull(T, code)) / R1(T)
     VREF = VBE3(T, I0) + nf VT ln(I / I0) + I R2(T)
 
-where dVBE is PTAT with a small quadratic correction, VBE3 follows VG0 + (T/T0)(VBE0 - VG0) - eta VT ln(T/T0), and R1 and R2 carry first and second order temperature coefficients. Vnull is the amplifier's null at mid code with its drift, plus the trim step times a cubic shape in the code. The settled code is the floor of the code at which the held null, as the comparator sees it with the half step, crosses zero, clamped to 0 and 63. The parameters offset, offset_t1, offset_held and trim_gain add one part's mismatch.
+where dVBE is PTAT times a small first and second order correction, VBE3 follows VG0 + (T/T0)(VBE0 - VG0) - eta VT ln(T/T0), and R1 and R2 carry first and second order temperature coefficients. Vnull is the amplifier's null at mid code with its drift, plus the trim step times a cubic shape in the code. The settled code is the floor of the code at which the held null, as the comparator sees it with the half step, crosses zero, clamped to 0 and 63. The parameters offset, offset_t1, offset_held and trim_gain add one part's mismatch.
 
 The model bench (`benches/model_compare.py`) fits every parameter at each corner from block runs of the same corner: the core alone with forced branch currents of 5 and 6 uA from -40 to 125 C, and the amplifier's nulls at nine codes at -40, 27 and 125 C with pg held at its closed-loop level, and at the held point at 27 C. It then calibrates the whole circuit on transistors at 27 C and compares VREF at -40, 27 and 125 C with the same code. The model does not carry the mismatch of the PMOS bank, so a bank whose branches differ moves the transistors and not the model, and the model_vref row fails. The planted fault bank_branch_c_wide shows this.
 
-`make yield-200` draws 200 parts a corner from the amplifier's own seeded runs and runs them through the model's calibration and a temperature sweep. Its record is `runs/yield_200.md`, and its histograms are below. The record was made on revision 0ba8a6b, whose cells differ from those of the CI run above only by the start-up block's push, which the model's block runs hold off.
+`make yield-200` draws 200 parts a corner from the amplifier's own seeded runs and runs them through the model's calibration and a temperature sweep. Its record is `runs/yield_200.md`, and its histograms are below. The record was made on revision 0ba8a6b, whose cells differ from those of the CI run above only by the start-up block's push.
 
 ![Yield of 200 parts on the model](yield_200.png)
 
 ## Limits of this datasheet
 
-Items that are not met or not built are listed in `signoff/pending`, which CI prints. The figures here are simulations. Noise is not characterised, since ngspice's devices are silent in transient and the clocked comparator has no periodic noise analysis.
+Items that are not met or not built are listed in `signoff/pending`, which CI prints. At the CI run above these are:
+
+- A calibration on a supply held at 1.57 V, just above the detector's rising trip and below the specified supply, restarts without end at fast_hot with 16 mV of offset, because the high-current sense trips when hold opens. No row gates a calibration near the trips with an offset injected.
+- DC sweeps of the whole circuit can find more than one operating point of the branch currents, so two seeded VREF curves at fast_hot alternate by up to 5 mV between points. The transient runs reach the calibrated point.
+- At 125 C and 1.62 V with low resistors the amplifier's tail sits at the edge of saturation. The raised input common mode that would cure it is not built.
+- The planted start-up fault (kick before its inverter) stops VREF at 0 V at slow_cold, and the bench fails as it must, but the sign-off counts a run without a value as an error, not as a catch.
+
+The figures here are simulations. Noise is not characterised, since ngspice's devices are silent in transient and the clocked comparator has no periodic noise analysis.
