@@ -64,12 +64,10 @@ rusage time
 .end
 """
 
-# The loop is closed at mid code, then pg is held at its level and the
-# input source in the gate_a line nulls the amplifier at each code. With
-# hold low, hnull drives the input from the current that amp_out pushes into
-# the held pg, and the closed loop would settle where that current is zero.
-# With hold and short high, evin drives it from amp_out less pg, which is
-# what the comparator reads during calibration.
+# The loop is closed at mid code, then pg is held at its level and the null
+# sources of the trim bench's circuit find the amplifier's null at each code,
+# first with hold low, where the closed loop would settle, then at the held
+# point that the comparator reads.
 AMPLIFIER = """\
 junctionref amplifier nulls at {temp:g} C
 {includes}
@@ -81,31 +79,7 @@ junctionref amplifier nulls at {temp:g} C
 * served every seed tried.
 .option rshunt=1e11
 
-vsup vdd 0 {{vdd}}
-{trim_sources}
-vhold hold 0 0
-vshort short 0 0
-
-* analog blocks without the controller's buffers
-xcore 0 x y vref gate_a gate_b drain_a drain_b tail bgr_core
-xamp vdd 0 x y gate_a_amp gate_b drain_a drain_b tail pg_amp amp_out iref_amp iref_trim
-+ trim0 trim1 trim2 trim3 trim4 trim5 hold short error_amp
-xbias vdd 0 pg x y vref iref_amp iref_trim ib1 ib2 bias
-xstart vdd 0 pg sok cok startup
-
-* null sources in the gate_a line, both off in the closed loop
-vmeter pg_amp pg 0
-hnull gate_a gate_mid vmeter 0
-evin gate_mid gate_a_amp amp_out pg 0
-
-* pg holder, 1 TOhm free and 1 Ohm held
-vpg pg_source 0 0
-rpg pg pg_source 1e12
-
-* loads
-cl vref 0 10p
-xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include "{root}/benches/held_loop.spice"
 
 .control
 set num_threads=1
@@ -251,8 +225,6 @@ def run_core(folder):
 
 def run_amplifier(folder, temp, vdd, codes=CODES):
     """Run the nulls at one temperature and return the loop, held and closed figures."""
-    trim_sources = "\n".join(
-        f"vtrim{bit} trim{bit} 0 {'{vdd}' if (32 >> bit) & 1 else 0}" for bit in range(6))
     nulls = "".join(NULL.format(code=code, label="null", set_code=SET_CODE.format(code=code))
                     for code in codes)
     held = ""
@@ -264,7 +236,7 @@ def run_amplifier(folder, temp, vdd, codes=CODES):
                          for code in GAIN_CODES)
         closed += "\n* back to mid code\n" + SET_CODE.format(code=32)
     deck = AMPLIFIER.format(includes=transistors.includes(BLOCKS), temp=temp, vdd=vdd,
-                            trim_sources=trim_sources, closed_loop=closed, nulls=nulls, held=held)
+                            root=ROOT, closed_loop=closed, nulls=nulls, held=held)
     name = f"amplifier_{int(temp)}".replace("-", "m")
     progress(f"running the amplifier nulls at {temp:g} C")
     text = transistors.simulate(folder, f"{name}.sp", deck)

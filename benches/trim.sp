@@ -1,39 +1,6 @@
 junctionref trim span at the held operating point
 
-* supply and controller levels at mid code
-vsup vdd 0 {vdd}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-vtrim5 trim5 0 {vdd}
-vhold hold 0 0
-vshort short 0 0
-
-* analog blocks without the controller's buffers
-xcore 0 x y vref gate_a gate_b drain_a drain_b tail bgr_core
-xamp vdd 0 x y gate_a_amp gate_b drain_a drain_b tail pg amp_out iref_amp iref_trim
-+ trim0 trim1 trim2 trim3 trim4 trim5 hold short error_amp
-xbias vdd 0 pg x y vref iref_amp iref_trim ib1 ib2 bias
-xstart vdd 0 pg sok cok startup
-
-* input source in the gate_a line
-* The pair sees gate_a minus gate_b as vin. The source is off in the closed loop.
-* With pg held, its gain of 1000 on amp_out minus pg moves vin to the null in
-* one op, since amp_out falls as gate_a rises. A dc sweep fine enough to find
-* the same crossing takes close to a minute here.
-evin gate_a gate_a_amp amp_out pg 0
-
-* pg holder
-* 1 TOhm leaves pg free in the closed loop, and 1 Ohm holds it once vpg is set
-vpg pg_source 0 0
-rpg pg pg_source 1e12
-
-* loads
-cl vref 0 10p
-xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/held_loop.spice
 
 .control
 set num_threads=1
