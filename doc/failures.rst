@@ -78,7 +78,7 @@ Calibrated seeds drifting over temperature
 
 After the tail went back to the PTAT line, one seed of 20 at typical still had a box tempco of 62.8 ppm/C against the 60 ppm/C of the stretch row. That seed was calibrated 7 codes from mid, and its x - y moved by about 0.75 mV from -40 to 110 C after calibration while the nominal part moved by 0.1 mV. Threshold shifts planted one at a time in the closed loop showed where it came from. A pair offset stayed within 1% from -40 to 125 C, a load offset grew by 12%, and the correction of 7 codes fell by 12% from -40 to 70 C. The DAC unit current fell by 17% over the range while the pair's gm stayed within 8%. The trim reference summed its PTAT and VGS/R currents into a 4/2 device and mirrored the sum through a 0.84/10 device, and between those two geometries the ratio moved by 22% over temperature.
 
-The sum device is now 18 units of the output's own 0.84/10 geometry. Three mixes of the sum were run with it (vref bench, 20 samples at tt, and the offset_powerup bench at 1.62 V and three corners, outside CI). One third PTAT gave 45.2 ppm/C on the worst seed but 1.04 mV of residual at slow_cold with 16 mV injected, because the step then depends more on the loop's current, at which the second search runs. The same mix with 16 sum units gave 49.1 ppm/C and 0.82 mV. Equal PTAT and VGS/R parts, which the cell now holds, gave 52.0 ppm/C and 0.51 mV at most, with a unit current flat within 1% over temperature. If you give the sum mirror two geometries again, the step follows temperature once more.
+The sum device is now 18 units of the output's own 0.84/10 geometry. Three mixes of the sum were run with it (vref bench, 20 samples at tt, and the offset_powerup bench at 1.62 V and three corners, extracted core, outside CI). One third PTAT gave 45.2 ppm/C on the worst seed (cells of revision 6b71ddc) but 1.04 mV of residual at slow_cold with 16 mV injected (the same cells with the power-up capacitors of 0ba8a6b), because the step then depends more on the loop's current, at which the second search runs. The same mix with 16 sum units gave 49.1 ppm/C and 0.82 mV (a copy of revision b8caf5a with the power-up capacitors). Equal PTAT and VGS/R parts, which the cell now holds, were chosen on these runs, so the residual row with 16 mV injected was read while choosing. The CI run of 8d7cd86 gives them 52.0 ppm/C on the worst of 20 seeds and 0.51 mV at most with 16 mV injected, with a unit current flat within 1% over temperature. If you give the sum mirror two geometries again, the step follows temperature once more.
 
 Sink line settling too slowly
 -----------------------------
@@ -158,9 +158,9 @@ The power-up bench with an offset injected read x - y 4 to 5 us after done and h
 Model off by 0.7 mV at -40 C
 ----------------------------
 
-The first model took the difference of VBE between Q1 and Q2 as PTAT with a quadratic term, and missed the transistors' VREF by 0.71 mV at -40 C at tt. In the core's own run that difference over T rose from 180.8 to 181.2 uV/K across the range, so the fit left 79 uV at -40 C, which the core's gain of 9.4 makes 0.7 mV. The law is now PTAT times a first and second order term in temperature, the fit leaves at most 2.4 uV over the three corners, and the model meets the transistors within 0.43 mV at the three corners (CI run of 8d7cd86).
+The first model, in a version of the model bench that was never committed, took the difference of VBE between Q1 and Q2 as PTAT with a quadratic term, and missed the transistors' VREF by 0.71 mV at -40 C at tt (extracted core). In the core's own run that difference over T rose from 180.8 to 181.2 uV/K across the range, so the fit left 79 uV at -40 C, which the core's gain of 9.4 makes 0.7 mV. The law is now PTAT times a first and second order term in temperature, the fit leaves at most 2.4 uV over the three corners (core runs of the model bench, revision 7cf0e89), and the model meets the transistors within 0.43 mV at the three corners (CI run of 8d7cd86).
 
 supply_ok rising before the logic supply
 ----------------------------------------
 
-At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V, and only then fell and rose again after the detector's trip. Probes of the start-up block showed all three inputs of supply_ok's NAND high at once, though a DC sweep of the block keeps det_hi and core_ok low up to the trip. Both detector stages carried a few nanoamperes against their 116 nA tails, so det_out floated and rode at 0.73 of vdd on coupling from the rising gates. In the current sense, hi fell before kick had risen, because kick carried the pull-down driver's gate to ground while hi_n's load rode with vdd, so core_ok, a NOR of the two, went high for a moment. At tt and slow_cold det_out stayed under det_n's threshold, which is why those corners passed. Three 0.1 pF capacitors now set the power-up levels: kick to vdd, and det_out and pg_out to ground. supply_ok then first rises 3.9 to 7.3 us into the ramp, 3.1 to 6.4 us after vdd passes 1.44 V, at tt, slow_cold, fast_hot and the two ff crossings at 1.62 V, and the detector's hysteresis grows by about 5 mV. If you shrink these capacitors or move kick's to ground, the early rise comes back.
+At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V, and only then fell and rose again after the detector's trip. Probes of the start-up block showed all three inputs of supply_ok's NAND high at once, though a DC sweep of the block keeps det_hi and core_ok low up to the trip. Both detector stages carried a few nanoamperes against their 116 nA tails, so det_out floated and rode at 0.73 of vdd on coupling from the rising gates. In the current sense, hi fell before kick had risen, because kick carried the pull-down driver's gate to ground while hi_n's load rode with vdd, so core_ok, a NOR of the two, went high for a moment. At tt and slow_cold det_out stayed under det_n's threshold, which is why those corners passed. Three 0.1 pF capacitors now set the power-up levels: kick to vdd, and det_out and pg_out to ground. supply_ok then first rises 3.1 to 6.4 us after vdd passes 1.44 V at tt, slow_cold and fast_hot (row powerup_reset_held, CI run of 8d7cd86) and 2.1 to 6.4 us after at the eight crossings (``runs/crossings.md``), and the detector's hysteresis grows by about 5 mV (detector bench outside CI, revision 0ba8a6b's start-up block). If you shrink these capacitors or move kick's to ground, the early rise comes back.

@@ -34,7 +34,8 @@ def test_tables_carry_the_figures_and_marks(tmp_path):
     assert sheet.startswith("# Part") and sheet.rstrip().endswith("Text after.")
     readme = (tmp_path / "readme.md").read_text()
     assert "Amplifier offset before calibration" not in readme
-    assert "| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1245 | ns | met |" in readme
+    assert ("| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1245 | ns | "
+            "routed controller netlist | met |") in readme
 
 
 @pytest.mark.parametrize("table, message", [

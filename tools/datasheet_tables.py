@@ -102,12 +102,12 @@ def datasheet_table(revision, rows):
 def readme_table(revision, rows):
     lines = [BEGIN, "",
              f"Figures of the CI run of revision {revision} (`runs/signoff_table.md`), rows with a limit.", "",
-             "| Figure | Limit | Range | Unit | Status |", "|---|---|---|---|---|"]
+             "| Figure | Limit | Range | Unit | Netlist | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
         if row["Limit"] == "no limit":
             continue
-        marks(row["Row"])
-        lines.append(f"| {row['Row']} | {row['Limit']} | {spread(row)} | {row['Unit']} | {row['Status']} |")
+        _, source = marks(row["Row"])
+        lines.append(f"| {row['Row']} | {row['Limit']} | {spread(row)} | {row['Unit']} | {source} | {row['Status']} |")
     return lines + ["", END]
 
 

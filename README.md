@@ -42,45 +42,45 @@ Every figure below comes from the CI run named above the table (`.ci/run` on a c
 
 Figures of the CI run of revision 8d7cd86 (`runs/signoff_table.md`), rows with a limit.
 
-| Figure | Limit | Range | Unit | Status |
-|---|---|---|---|---|
-| Calibrated and within 2 mV of final VREF, from a 1 us supply ramp (transistors) | at most 100 | 64.065 to 68.27 | us | met on the schematic |
-| Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state (transistors) | at most 100 | 8.9969 to 25.912 | us | met |
-| Supply current after calibration, including both bias outputs (transistors) | at most 100 | 61.5 | uA | met on the schematic |
-| Bias output current, each output (transistors) | at least 4.75, at most 5.25 | 5.0984 | uA | met on the schematic |
-| Residual amplifier offset after calibration, magnitude (schematic) | at most 1 | 0.0003335 to 0.56508 | mV | met on the schematic |
-| Input pair offset, standard deviation (schematic) | at most 4 | 1.7251 | mV | met on the schematic |
-| Trim span from mid code to each end, input-referred at the held operating point (transistors) | at least 16 | 20.078 to 22.61 | mV | met on the schematic |
-| VREF at 27 C after calibration at 27 C (schematic) | at least 1.14, at most 1.26 | 1.2333 | V | met |
-| Lowest VREF from -40 to 125 C after calibration at 27 C (schematic) | at least 1.14 | 1.2139 to 1.2476 | V | met (stretch) |
-| Highest VREF from -40 to 125 C after calibration at 27 C (schematic) | at most 1.26 | 1.2191 to 1.2532 | V | met (stretch) |
-| Box-method tempco from -40 to 125 C, calibrated at 27 C (extracted core) | at most 75 | 23.709 to 28.206 | ppm/C | met |
-| Box-method tempco over 20 mismatch seeds (extracted core) | at most 60 | 21.854 to 51.961 | ppm/C | met (stretch) |
-| DC PSRR (transistors) | at least 40 | 56.061 to 62.051 | dB | met on the schematic |
-| DC PSRR at typical (transistors) | at least 50 | 62.051 | dB | met on the schematic (stretch) |
-| Core loop phase margin with 10 pF on VREF (transistors) | at least 50 | 75.125 to 79.544 | deg | met on the schematic |
-| Verilog-A model against transistors, same code, at -40, 27 and 125 C (model) | at most 1 | 0.1179 to 0.4267 | mV | met on the schematic |
-| Self-checking bench around the model, failed checks | at most 0 | 0 |  | met |
-| Self-checking bench around the model, cases run | at least 64 | 263 |  | met |
-| Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | met |
-| Routed controller, DRC and antenna violations | at most 0 | 0 |  | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 796.25 | ns | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1245 | ns | met |
-| supply_ok first rises this long after the supply passes 1.44 V on the 1 us ramp, so that the controller leaves reset at a working logic supply (transistors) | at least 0 | 3140 to 6429.3 | ns | met on the schematic |
-| Overshoot of the amplifier's current-floor follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0 to 1.4879e-11 | % | met on the schematic |
-| Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0.00043459 to 0.0017763 | % | met on the schematic |
-| Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off (transistors) | at least 10 | 14.522 to 87.122 | us | met |
-| Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone (transistors) | at least 2 | 8.0801 to 12.898 | us | met |
-| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp (transistors) | at most 100 | 63.505 to 68.505 | us | met |
-| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration (transistors) | at most 1 | 0.032063 to 0.50663 | mV | met |
-| Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro (transistors) | at most 1.62 | 1.5536 to 1.5615 | V | met on the schematic |
-| Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp (transistors) | at least 20 | 52.513 to 54.319 | mV | met on the schematic |
-| Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp (transistors) | at least 0 | 200.27 to 228.03 | mV | met on the schematic |
-| Rising trip of the supply detector over mismatch, start-up block alone on a 1 mV/us ramp (schematic) | at most 1.62 | 1.5388 to 1.5801 | V | met on the schematic |
-| Rising trip of the supply detector over mismatch at 125 C, where the threshold is highest (schematic) | at most 1.62 | 1.5356 to 1.5812 | V | met on the schematic |
-| Falling trip of the supply detector over mismatch, above 1.40 V, the lowest supply at which calibration still works at slow_cold and fast_hot (schematic) | at least 1.45 | 1.4909 to 1.5312 | V | met on the schematic |
-| Rising trip less falling trip of the supply detector, start-up block alone on a 1 mV/us ramp (schematic) | at least 20 | 47.105 to 48.954 | mV | met on the schematic |
-| Falls of the supply detector's output after its rising trip and before the top of a 1 mV/us up-ramp, start-up block alone (schematic) | at most 0 | 0 |  | met on the schematic |
+| Figure | Limit | Range | Unit | Netlist | Status |
+|---|---|---|---|---|---|
+| Calibrated and within 2 mV of final VREF, from a 1 us supply ramp (transistors) | at most 100 | 64.065 to 68.27 | us | extracted core, other blocks schematic | met on the schematic |
+| Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state (transistors) | at most 100 | 8.9969 to 25.912 | us | extracted core, other blocks schematic | met |
+| Supply current after calibration, including both bias outputs (transistors) | at most 100 | 61.5 | uA | extracted core, other blocks schematic | met on the schematic |
+| Bias output current, each output (transistors) | at least 4.75, at most 5.25 | 5.0984 | uA | extracted core, other blocks schematic | met on the schematic |
+| Residual amplifier offset after calibration, magnitude (schematic) | at most 1 | 0.0003335 to 0.56508 | mV | extracted core, other blocks schematic | met on the schematic |
+| Input pair offset, standard deviation (schematic) | at most 4 | 1.7251 | mV | extracted core, other blocks schematic | met on the schematic |
+| Trim span from mid code to each end, input-referred at the held operating point (transistors) | at least 16 | 20.078 to 22.61 | mV | extracted core, other blocks schematic | met on the schematic |
+| VREF at 27 C after calibration at 27 C (schematic) | at least 1.14, at most 1.26 | 1.2333 | V | extracted core, other blocks schematic | met |
+| Lowest VREF from -40 to 125 C after calibration at 27 C (schematic) | at least 1.14 | 1.2139 to 1.2476 | V | extracted core, other blocks schematic | met (stretch) |
+| Highest VREF from -40 to 125 C after calibration at 27 C (schematic) | at most 1.26 | 1.2191 to 1.2532 | V | extracted core, other blocks schematic | met (stretch) |
+| Box-method tempco from -40 to 125 C, calibrated at 27 C (extracted core) | at most 75 | 23.709 to 28.206 | ppm/C | extracted core, other blocks schematic | met |
+| Box-method tempco over 20 mismatch seeds (extracted core) | at most 60 | 21.854 to 51.961 | ppm/C | extracted core, other blocks schematic | met (stretch) |
+| DC PSRR (transistors) | at least 40 | 56.061 to 62.051 | dB | extracted core, other blocks schematic | met on the schematic |
+| DC PSRR at typical (transistors) | at least 50 | 62.051 | dB | extracted core, other blocks schematic | met on the schematic (stretch) |
+| Core loop phase margin with 10 pF on VREF (transistors) | at least 50 | 75.125 to 79.544 | deg | extracted core, other blocks schematic | met on the schematic |
+| Verilog-A model against transistors, same code, at -40, 27 and 125 C (model) | at most 1 | 0.1179 to 0.4267 | mV | model against extracted core, other blocks schematic | met on the schematic |
+| Self-checking bench around the model, failed checks | at most 0 | 0 |  | RTL with a behavioural amplifier | met |
+| Self-checking bench around the model, cases run | at least 64 | 263 |  | RTL with a behavioural amplifier | met |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | RTL with a behavioural amplifier | met |
+| Routed controller, DRC and antenna violations | at most 0 | 0 |  | routed controller netlist | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 796.25 | ns | routed controller netlist | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1245 | ns | routed controller netlist | met |
+| supply_ok first rises this long after the supply passes 1.44 V on the 1 us ramp, so that the controller leaves reset at a working logic supply (transistors) | at least 0 | 3140 to 6429.3 | ns | extracted core, other blocks schematic | met on the schematic |
+| Overshoot of the amplifier's current-floor follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0 to 1.4879e-11 | % | extracted core, other blocks schematic | met on the schematic |
+| Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0.00043459 to 0.0017763 | % | extracted core, other blocks schematic | met on the schematic |
+| Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off (transistors) | at least 10 | 14.522 to 87.122 | us | extracted core, other blocks schematic | met |
+| Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone (transistors) | at least 2 | 8.0801 to 12.898 | us | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp (transistors) | at most 100 | 63.505 to 68.505 | us | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration (transistors) | at most 1 | 0.032063 to 0.50663 | mV | extracted core, other blocks schematic | met |
+| Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro (transistors) | at most 1.62 | 1.5536 to 1.5615 | V | extracted core, other blocks schematic | met on the schematic |
+| Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp (transistors) | at least 20 | 52.513 to 54.319 | mV | extracted core, other blocks schematic | met on the schematic |
+| Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp (transistors) | at least 0 | 200.27 to 228.03 | mV | extracted core, other blocks schematic | met on the schematic |
+| Rising trip of the supply detector over mismatch, start-up block alone on a 1 mV/us ramp (schematic) | at most 1.62 | 1.5388 to 1.5801 | V | schematic, start-up block alone | met on the schematic |
+| Rising trip of the supply detector over mismatch at 125 C, where the threshold is highest (schematic) | at most 1.62 | 1.5356 to 1.5812 | V | schematic, start-up block alone | met on the schematic |
+| Falling trip of the supply detector over mismatch, above 1.40 V, the lowest supply at which calibration still works at slow_cold and fast_hot (schematic) | at least 1.45 | 1.4909 to 1.5312 | V | schematic, start-up block alone | met on the schematic |
+| Rising trip less falling trip of the supply detector, start-up block alone on a 1 mV/us ramp (schematic) | at least 20 | 47.105 to 48.954 | mV | schematic, start-up block alone | met on the schematic |
+| Falls of the supply detector's output after its rising trip and before the top of a 1 mV/us up-ramp, start-up block alone (schematic) | at most 0 | 0 |  | schematic, start-up block alone | met on the schematic |
 
 <!-- end of results table -->
 

@@ -1,6 +1,6 @@
 # junctionref datasheet
 
-junctionref is a 1.2 V bandgap reference with two 5 uA bias outputs for SKY130. A PNP core with an 8:1 emitter ratio and res_high_po resistors (R2/R1 = 9.375) gives VREF as VBE of Q3 plus R2/R1 times the PTAT difference of Q1 and Q2. A two-stage Miller amplifier with an nfet_01v8_lvt input pair holds the two branch nodes x and y equal. The amplifier's offset reaches VREF multiplied by the core's gain of about 10, so a 6-bit current DAC in the amplifier's first-stage load cancels it. At every power-up a small controller shorts the amplifier's inputs, holds the loop, and searches the code at which a StrongARM comparator reads the amplifier's output as balanced. No fuse trim is needed at test.
+junctionref is a 1.2 V bandgap reference with two 5 uA bias outputs for SKY130. A PNP core with an 8:1 emitter ratio and res_high_po resistors (R2/R1 = 9.375) gives VREF as VBE of Q3 plus R2/R1 times the PTAT difference of Q1 and Q2. A two-stage Miller amplifier with an nfet_01v8_lvt input pair holds the two branch nodes x and y equal. The amplifier's offset reaches VREF multiplied by the core's gain of about 10 (the offset-to-VREF gain row of the results), so a 6-bit current DAC in the amplifier's first-stage load cancels it. At every power-up a small controller shorts the amplifier's inputs, holds the loop, and searches the code at which a StrongARM comparator reads the amplifier's output as balanced. No fuse trim is needed at test.
 
 A PMOS bank on pg feeds the three core branches, the amplifier's tail and a low-voltage cascode mirror that sinks the two bias currents. A start-up block leaves the zero-current and the full-current states, and its supply detector, with a PNP threshold of its own, holds the controller in reset until the supply is valid.
 
@@ -42,7 +42,7 @@ Each bias output is loaded in the benches by a diode-connected pfet_01v8 of W/L 
 
 ## Calibration
 
-After the supply detector's rising trip, supply_ok releases the controller's reset. The controller waits for core_ok and eight clock cycles, sets hold and short, and runs six trials, each at its code minus one half step, so that the search returns the code nearest the null. The loop then settles for eight cycles on that code, and four more trials search code - 8 to code + 7, clamped to the DAC, with the loop at its new current. done rises at the end. The whole sequence takes about 65 us from the start of a 1 us ramp. A drop of supply_ok at any time restarts it.
+After the supply detector's rising trip, supply_ok releases the controller's reset. The controller waits for core_ok and eight clock cycles, sets hold and short, and runs six trials, each at its code minus one half step, so that the search returns the code nearest the null. The loop then settles for eight cycles on that code, and four more trials search code - 8 to code + 7, clamped to the DAC, with the loop at its new current. done rises at the end. The time from the start of a 1 us ramp to a settled VREF is the first row of the results. A drop of supply_ok at any time restarts the sequence.
 
 ## Results
 
@@ -142,8 +142,8 @@ The model bench (`benches/model_compare.py`) fits every parameter at each corner
 
 Items that are not met or not built are listed in `signoff/pending`, which CI prints. At the CI run above these are:
 
-- A calibration on a supply held at 1.57 V, just above the detector's rising trip and below the specified supply, restarts without end at fast_hot with 16 mV of offset, because the high-current sense trips when hold opens. No row gates a calibration near the trips with an offset injected.
-- DC sweeps of the whole circuit can find more than one operating point of the branch currents, so two seeded VREF curves at fast_hot alternate by up to 5 mV between points. The transient runs reach the calibrated point.
+- A calibration on a supply held at 1.57 V, just above the detector's rising trip and below the specified supply, restarts without end at fast_hot with 16 mV of offset, because the high-current sense trips when hold opens (offset_powerup bench outside CI, revision c9e0a99, extracted core). No row gates a calibration near the trips with an offset injected.
+- DC sweeps of the whole circuit can find more than one operating point of the branch currents, so two seeded VREF curves at fast_hot alternate by up to 5 mV between points (vref bench, CI run of 8d7cd86, extracted core). The transient runs reach the calibrated point.
 - At 125 C and 1.62 V with low resistors the amplifier's tail sits at the edge of saturation. The raised input common mode that would cure it is not built.
 - The planted start-up fault (kick before its inverter) stops VREF at 0 V at slow_cold, and the bench fails as it must, but the sign-off counts a run without a value as an error, not as a catch.
 
