@@ -37,8 +37,8 @@ xpz2 zs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.
 * The sum and output are units of one geometry, because a 4/2 sum device against
 * the 0.84/10 output moved the ratio by 22% over temperature, and the step with
 * it. Equal PTAT and VGS/R parts keep the unit current within 1% from -40 to
-* 125 C at tt. Two thirds VGS/R followed the pair's gm more closely but made the
-* step depend on the loop's current, which the second search runs at.
+* 125 C at tt. Two thirds VGS/R followed the pair's gm more closely but left
+* 1.04 mV of residual at slow_cold with 16 mV injected.
 xmzs_1 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmzs_2 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmzs_3 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -78,7 +78,7 @@ Calibrated seeds drifting over temperature
 
 After the tail went back to the PTAT line, one seed of 20 at typical still had a box tempco of 62.8 ppm/C against the 60 ppm/C of the stretch row. That seed was calibrated 7 codes from mid, and its x - y moved by about 0.75 mV from -40 to 110 C after calibration while the nominal part moved by 0.1 mV. Threshold shifts planted one at a time in the closed loop showed where it came from. A pair offset stayed within 1% from -40 to 125 C, a load offset grew by 12%, and the correction of 7 codes fell by 12% from -40 to 70 C. The DAC unit current fell by 17% over the range while the pair's gm stayed within 8%. The trim reference summed its PTAT and VGS/R currents into a 4/2 device and mirrored the sum through a 0.84/10 device, and between those two geometries the ratio moved by 22% over temperature.
 
-The sum device is now 18 units of the output's own 0.84/10 geometry. Three mixes of the sum were run with it (vref bench, 20 samples at tt, and the offset_powerup bench at 1.62 V and three corners, extracted core, outside CI). One third PTAT gave 45.2 ppm/C on the worst seed (cells of revision 6b71ddc) but 1.04 mV of residual at slow_cold with 16 mV injected (the same cells with the power-up capacitors of 0ba8a6b), because the step then depends more on the loop's current, at which the second search runs. The same mix with 16 sum units gave 49.1 ppm/C and 0.82 mV (a copy of revision b8caf5a with the power-up capacitors). Equal PTAT and VGS/R parts, which the cell now holds, were chosen on these runs, so the residual row with 16 mV injected was read while choosing. The CI run of 8d7cd86 gives them 52.0 ppm/C on the worst of 20 seeds and 0.51 mV at most with 16 mV injected, with a unit current flat within 1% over temperature. If you give the sum mirror two geometries again, the step follows temperature once more.
+The sum device is now 18 units of the output's own 0.84/10 geometry. Three mixes of the sum were run with it (vref bench, 20 samples at tt, and the offset_powerup bench at 1.62 V and three corners, extracted core, outside CI). One third PTAT gave 45.2 ppm/C on the worst seed (cells of revision 6b71ddc) but 1.04 mV of residual at slow_cold with 16 mV injected (the same cells with the power-up capacitors of 0ba8a6b). That residual was not traced to its cause; with more VGS/R in the sum the step depends more on the loop's current, at which the second search runs, which is one candidate. The same mix with 16 sum units gave 49.1 ppm/C and 0.82 mV (a copy of revision b8caf5a with the power-up capacitors). Equal PTAT and VGS/R parts, which the cell now holds, were chosen on these runs, so the residual row with 16 mV injected was read while choosing. The CI run of 8d7cd86 gives them 52.0 ppm/C on the worst of 20 seeds and 0.51 mV at most with 16 mV injected, with a unit current flat within 1% over temperature. If you give the sum mirror two geometries again, the step follows temperature once more.
 
 Sink line settling too slowly
 -----------------------------
