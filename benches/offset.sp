@@ -35,7 +35,7 @@ set num_threads=1
 * shift the pair
 *@ alter
 
-* Stop the run 15 us after done rises. The stop condition needs a number, so
+* Stop the run 6 us after done rises. The stop condition needs a number, so
 * the run first halts at done and then at the time computed from it.
 stop when v(done) > 0.9
 tran 20n 200u
@@ -45,7 +45,7 @@ if done_time > 199u
   echo "error: done never rose in 200 us"
   quit 1
 end
-let end_time = done_time + 15u
+let end_time = done_time + 6u
 delete all
 stop when time > $&end_time
 resume
@@ -63,25 +63,25 @@ let supply_ok_restart_us = (supply_ok_last - supply_ok_rise) * 1e6
 echo "supply_ok_restart_us = $&supply_ok_restart_us"
 
 let before_start = hold_rise - 1u
-let after_start = done_rise + 9u
-let after_end = done_rise + 10u
-let later_start = done_rise + 14u
-let later_end = done_rise + 15u
+let after_start = done_rise + 1u
+let after_end = done_rise + 2u
+let later_start = done_rise + 5u
+let later_end = done_rise + 6u
 
-* Average x minus y over the last clock period before hold and over the tenth
-* microsecond after done. When hold opens, VREF climbs back from its held level
-* and the loop settles in up to 8 us at slow_cold with 16 mV injected.
+* Average x minus y over the last clock period before hold and over the second
+* microsecond after done. done waits 12 cycles after the release of hold, in
+* which VREF climbs back from its held level.
 let xy = v(xdut.x) - v(xdut.y)
 meas tran xy_before avg xy from=$&before_start to=$&hold_rise
 meas tran xy_after avg xy from=$&after_start to=$&after_end
 
-* Fail the run if x minus y still moves between 10 and 15 us after done,
+* Fail the run if x minus y still moves between 2 and 6 us after done,
 * because then the residual was read before the loop had settled
 meas tran xy_later avg xy from=$&later_start to=$&later_end
 let drift_mv = abs(xy_later - xy_after) * 1e3
 echo "drift_mv = $&drift_mv"
 if drift_mv > 0.1
-  echo "error: x - y moved by $&drift_mv mV between 10 and 15 us after done"
+  echo "error: x - y moved by $&drift_mv mV between 2 and 6 us after done"
   quit 1
 end
 let before_mv = xy_before * 1e3
@@ -102,6 +102,11 @@ end
 echo "code = $&code"
 let vref_end = v(vref)[length(v(vref))-1]
 echo "vref_end = $&vref_end"
+
+* compare VREF at done with its final value
+meas tran vref_done find v(vref) at=$&done_rise
+let done_error_mv = abs(vref_done - vref_end) * 1e3
+echo "done_error_mv = $&done_error_mv"
 
 * read the controller's lines at the end
 foreach line trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe

@@ -40,14 +40,6 @@ echo "idd_ua = $&idd_ua"
 echo "ibias_ua = $&ibias1_ua"
 echo "ibias_ua = $&ibias2_ua"
 
-* check the reset at a working logic supply
-* supply_ok must stay low for a while after vdd passes 1.44 V, the lowest supply of the
-* kit's logic library, so that the controller's asynchronous reset clears a random state.
-meas tran vdd_valid when v(vdd)=1.44 rise=1
-meas tran supply_ok_rise when v(supply_ok)=0.9 rise=1
-let reset_ns = (supply_ok_rise - vdd_valid) * 1e9
-echo "reset_ns = $&reset_ns"
-
 * read the trim code at the end
 let half = v(vdd)[length(v(vdd))-1]/2
 let code = 0
@@ -67,9 +59,10 @@ set wr_singlescale
 let vref = v(vref)
 let done = v(done)
 let supply = v(vdd)
+let supply_ok = v(supply_ok)
 foreach bit trim0 trim1 trim2 trim3 trim4 trim5
   let $bit = v($bit)
 end
-wrdata powerup.data vref done supply trim0 trim1 trim2 trim3 trim4 trim5
+wrdata powerup.data vref done supply supply_ok trim0 trim1 trim2 trim3 trim4 trim5
 .endc
 .end

@@ -28,6 +28,11 @@ xbuf_sok supply_ok_a vss vss vdd vdd supply_ok sky130_fd_sc_hd__buf_1
 xbuf_cok core_ok_a vss vss vdd vdd core_ok sky130_fd_sc_hd__buf_1
 xbuf_cmp cmp_a vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 
+* power-up default of supply_ok
+* Below about 0.65 V of supply neither device of the buffer conducts, and
+* coupling to vdd alone would lift supply_ok above half the supply.
+xhold_supply_ok supply_ok vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, twenty times the buffer's drain coupling to vdd
+
 * wire estimates
 cw_pg pg vss 60f
 cw_amp_out amp_out vss 30f

@@ -5,7 +5,7 @@ import numpy as np
 from measure.waveform import MeasureError
 
 
-def _record(t, v):
+def checked_record(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape:
@@ -26,7 +26,7 @@ def _interpolate_time(t, v, k, level):
 
 def window_entry(t, v, low, high):
     """Return the earliest time after which low <= v <= high to the end of the record."""
-    t, v = _record(t, v)
+    t, v = checked_record(t, v)
     if not low < high:
         raise MeasureError(f"window {low} to {high} is empty")
     outside = (v < low) | (v > high)
@@ -44,7 +44,7 @@ def window_entry(t, v, low, high):
 
 def settle_time(t, v, band, final=None):
     """Return the earliest time after which |v - final| <= band to the end of the record."""
-    t, v = _record(t, v)
+    t, v = checked_record(t, v)
     if not band > 0:
         raise MeasureError(f"band {band} is not positive")
     if final is None:
@@ -58,7 +58,7 @@ def settle_time(t, v, band, final=None):
 
 def first_rise(t, v, threshold):
     """Return the time of the first upward crossing of threshold."""
-    t, v = _record(t, v)
+    t, v = checked_record(t, v)
     crossings = _upward_crossings(v, threshold)
     if crossings.size == 0:
         raise MeasureError(f"signal never rises through {threshold:.6g}")
@@ -67,7 +67,7 @@ def first_rise(t, v, threshold):
 
 def rises(t, v, threshold):
     """Return whether the signal ever rises through threshold."""
-    t, v = _record(t, v)
+    t, v = checked_record(t, v)
     return bool(_upward_crossings(v, threshold).size)
 
 

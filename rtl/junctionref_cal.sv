@@ -17,6 +17,7 @@ module junctionref_cal (
     localparam logic [5:0] WINDOW_LAST_BASE = 6'd48;
     localparam logic [3:0] SETTLE_LAST = 4'd7;
     localparam logic [3:0] RETUNE_LAST = 4'd7;
+    localparam logic [3:0] RECOVER_LAST = 4'd11;
 
     typedef enum logic [3:0] {
         WAIT_CORE,
@@ -27,6 +28,7 @@ module junctionref_cal (
         FINAL_CODE,
         HOLD_OFF,
         RETUNE,
+        RECOVER,
         FINISHED
     } state_t;
 
@@ -43,9 +45,31 @@ module junctionref_cal (
     logic [5:0] decided;
     logic [5:0] next_fine;
     logic [5:0] window_base;
+    logic       gated_clk;
+
+    // Stop the clock once done is set
+    // The kit's latch-based gate holds every flop still after calibration. It
+    // also opens while supply_ok is low, so that flops that power up with done
+    // set still see the clock edges that clear them.
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (!(done && supply_ok)),
+        .GCLK (gated_clk)
+    );
+`else
+    logic gate_open;
+
+    always_latch begin
+        if (!clk)
+            gate_open = !(done && supply_ok);
+    end
+
+    assign gated_clk = clk & gate_open;
+`endif
 
     // Synchronise reset release
-    always_ff @(posedge clk or negedge supply_ok) begin
+    always_ff @(posedge gated_clk or negedge supply_ok) begin
         if (!supply_ok)
             reset_sync <= 2'b00;
         else
@@ -55,7 +79,7 @@ module junctionref_cal (
     assign reset_n = reset_sync[1];
 
     // Synchronise core_ok
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n)
             core_sync <= 2'b00;
         else
@@ -84,7 +108,7 @@ module junctionref_cal (
     end
 
     // Sequence and search
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
             state     <= WAIT_CORE;
             count     <= 4'd0;
@@ -177,12 +201,10 @@ module junctionref_cal (
                 HOLD_OFF: begin
                     short <= 1'b0;
                     count <= 4'd0;
-                    if (second) begin
-                        done  <= 1'b1;
-                        state <= FINISHED;
-                    end else begin
+                    if (second)
+                        state <= RECOVER;
+                    else
                         state <= RETUNE;
-                    end
                 end
 
                 // Let the loop settle on the first code before the second search
@@ -191,6 +213,16 @@ module junctionref_cal (
                         second <= 1'b1;
                         hold   <= 1'b1;
                         state  <= HOLD_ON;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+
+                // Raise done only once VREF has recovered from the held level
+                RECOVER: begin
+                    if (count == RECOVER_LAST) begin
+                        done  <= 1'b1;
+                        state <= FINISHED;
                     end else begin
                         count <= count + 4'd1;
                     end

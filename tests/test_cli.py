@@ -51,6 +51,7 @@ def test_powerup_after_overshoot():
     assert notes == []
     assert dict(figures) == {
         "settle_us": pytest.approx(7.94, rel=1e-6),
+        "done_error_mv": pytest.approx(1200 - 1300 * 1.995 / 5, rel=1e-6),
         "vref_v": pytest.approx(1.2, rel=1e-12),
     }
 

@@ -42,6 +42,7 @@ module tb_junctionref_cal #(
     int cases = 0;
     int failures = 0;
     int total_edges = 0;
+    int gated_edges = 0;
 
     bit         recording = 1'b0;
     int         edge_count = 0;
@@ -89,6 +90,10 @@ module tb_junctionref_cal #(
             core_at[edge_count] = core_ok;
         end
     end
+
+    // Count the controller's own clock edges
+    always @(posedge dut.gated_clk)
+        gated_edges++;
 
     // Sample the outputs set by the last edge
     always @(negedge clk) begin
@@ -284,8 +289,9 @@ module tb_junctionref_cal #(
         #10;
         check(done === 1'b1, $sformatf("done not raised within %0d cycles", DONE_LIMIT));
 
-        // Toggle core_ok and cmp after done
+        // Toggle core_ok and cmp after done, with the controller's clock stopped
         @(negedge clk);
+        gated_edges = 0;
         force_cmp = 1'b1;
         for (int i = 0; i < AFTER_DONE; i++) begin
             wait_edges(1, phase);
@@ -298,6 +304,7 @@ module tb_junctionref_cal #(
         #10;
         recording = 1'b0;
         last_edge = edge_count;
+        check(gated_edges == 0, $sformatf("controller clock ran %0d edges after done", gated_edges));
 
         // Find the events
         done_edge = -1;
@@ -355,9 +362,14 @@ module tb_junctionref_cal #(
         // Check the second search and the result
         base = window_base(int'(first_code));
         check_pass(second_edge, 4, 3, base, final_code);
-        check(done_edge == second_edge + 16,
+        check(done_edge == second_edge + 28,
               $sformatf("done rose at edge %0d, second hold at %0d", done_edge, second_edge));
         check(trim_at[done_edge] == final_code, "code changed as done rose");
+
+        // Check the recovery wait in the closed loop before done
+        for (int e = second_edge + 16; e < done_edge; e++)
+            check(trim_at[e] == final_code && !hold_at[e] && !short_at[e] && !strobe_at[e] && !done_at[e],
+                  $sformatf("not waiting on the final code before done at edge %0d", e));
         expected = nearest_code(t_second);
         if (expected < base)
             expected = base;
