@@ -48,7 +48,7 @@ logic:
 
 # Run the power-up at typical, print its figures and plot it
 # signoff sim exits 1 on an unmet row, so plot first and then pass its status on.
-run: cosim layout
+run: cosim layout model
 	rm -rf $(RUN)
 	signoff sim $(CONFIG) powerup --corner tt -j 1 --out $(RUN)/signoff; status=$$?; \
 	$(PYTHON) tools/plot_powerup.py $(RUN)/signoff/spec/powerup/tt \

@@ -21,6 +21,17 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
 # calibration means that the sweep found another operating point
 HELD_TOLERANCE = 1e-3
 
+# Temperature points, each read at the end of a transient from its own
+# operating point. VREF must not move by more than SETTLE_TOLERANCE over the
+# second half of that transient, and no point may lie further than
+# SMOOTH_TOLERANCE from a cubic through all of them.
+TEMPERATURES = tuple(range(-40, 126, 15))
+POINT_STEP = "1u"
+POINT_LENGTH = 20e-6
+POINT_NAMES = ["vref", "xy", "supply_ok", "core_ok", "settle"]
+SETTLE_TOLERANCE = 20e-6
+SMOOTH_TOLERANCE = 0.2e-3
+
 INCLUDES = """\
 .include "{header}"
 .include "{netlist}"
@@ -36,16 +47,20 @@ CALIBRATION_EDITS = [
      '.include "controller.spice"\n\n* calibration at 27 C whatever the corner\'s temperature\n.temp 27\n'),
 ]
 
-# The sweep is a fresh deck with the lines on sources. A DC sweep that follows
-# the transient in the same run can land on another operating point of the
-# loop, with core_ok low, while a fresh one finds the calibrated point.
+# The sweep is a fresh deck with the lines on sources. A DC analysis after the
+# calibration transient in the same run can land on another operating point
+# of the loop, with core_ok low, while a fresh one finds the calibrated point.
+# A DC temperature sweep, which starts each point from the last, lands on
+# points millivolts apart at neighbouring temperatures while x - y stays
+# smooth, so each temperature gets an operating point of its own and a short
+# transient from it, and its VREF is read at the end of that transient.
 SWEEP = """\
 junctionref VREF over temperature with the code held
 {includes}
 .temp 27
 
-* Go straight to source stepping. Gmin stepping fails at every point of this
-* sweep and triples its time, with the same result.
+* Go straight to source stepping. Gmin stepping fails at most operating points
+* of this macro and triples the run's time, with the same result.
 .option gminsteps=0
 
 * supply and the levels that the controller left, each through its driver's 100 Ohm
@@ -60,10 +75,9 @@ cl vref 0 10p
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+.save v(vref) v(xdut.x) v(xdut.y) v(supply_ok) v(core_ok) {level_saves}
 .control
 set num_threads=1
-set wr_vecnames
-set wr_singlescale
 
 * check the held point at 27 C
 op
@@ -72,17 +86,22 @@ let vref_held = v(vref)
 echo "xy_held = $&xy_held"
 echo "vref_held = $&vref_held"
 
-* sweep the temperature
-* Steps of 15 C keep the run short, since every point of a temperature sweep
-* starts its own operating point, and the curve is smooth enough that the box
-* loses under 0.1 mV between points.
-dc temp -40 125 15
-let vref = v(vref)
-let xy = v(xdut.x) - v(xdut.y)
-let supply_ok = v(supply_ok)
-let core_ok = v(core_ok)
+* read each temperature after a transient from its own operating point
+* Steps of 15 C keep the run short, and the curve is smooth enough that the
+* box loses under 0.1 mV between points.
+set wr_vecnames
+set wr_singlescale
+foreach temperature {temperatures}
+  option temp=$temperature
+  tran {step} {length}
+  let vref = v(vref)
+  let xy = v(xdut.x) - v(xdut.y)
+  let supply_ok = v(supply_ok)
+  let core_ok = v(core_ok)
 {level_lets}
-wrdata vref.data vref xy supply_ok core_ok {level_names}
+  wrdata point_$temperature vref xy supply_ok core_ok {level_names}
+  destroy all
+end
 rusage time
 .endc
 .end
@@ -166,6 +185,7 @@ def calibrate(folder, blocks=BLOCKS):
 
 
 def sweep(folder, levels, blocks=BLOCKS):
+    """Run the temperature points and write them to vref.data."""
     sources = "".join(
         f"vkeep_{line} {line}_keep 0 {'{vdd}' if levels[line] else 0}\n"
         f"rkeep_{line} {line}_keep {line} 100\n" for line in LINES
@@ -173,10 +193,36 @@ def sweep(folder, levels, blocks=BLOCKS):
     deck = SWEEP.format(
         includes=includes(blocks),
         sources=sources,
-        level_lets="\n".join(f"let {line}_level = v({line})" for line in LINES),
+        level_saves=" ".join(f"v({line})" for line in LINES),
+        temperatures=" ".join(f"{temp:g}" for temp in TEMPERATURES),
+        step=POINT_STEP,
+        length=f"{POINT_LENGTH:g}",
+        level_lets="\n".join(f"  let {line}_level = v({line})" for line in LINES),
         level_names=" ".join(f"{line}_level" for line in LINES),
     )
-    return simulate(folder, "sweep.sp", deck)
+    text = simulate(folder, "sweep.sp", deck)
+    write_points(folder, folder / "vref.data")
+    return text
+
+
+def write_points(folder, path):
+    """Take the end of each temperature's transient into one wrdata table."""
+    import numpy as np
+    from measure.waveform import read_wrdata
+
+    names = ["vref", "xy", "supply_ok", "core_ok"] + [f"{line}_level" for line in LINES]
+    rows = []
+    for temp in TEMPERATURES:
+        data = read_wrdata(folder / f"point_{temp:g}", ["time"] + names)
+        time = data["time"]
+        if time[-1] < POINT_LENGTH * (1 - 1e-6) or time[0] > POINT_LENGTH / 2:
+            fail(f"the transient at {temp:g} C runs from {time[0]:g} to {time[-1]:g} s, not 0 to {POINT_LENGTH:g} s")
+        settle = data["vref"][-1] - np.interp(POINT_LENGTH / 2, time, data["vref"])
+        rows.append([temp] + [data[name][-1] for name in names[:4]] + [settle] + [data[name][-1] for name in names[4:]])
+    columns = ["temp-sweep"] + POINT_NAMES + [f"{line}_level" for line in LINES]
+    lines = [" ".join(f"{name:>18}" for name in columns)]
+    lines += [" ".join(f"{value:18.11e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def check_sweep(folder, calibration, swept):
@@ -184,7 +230,7 @@ def check_sweep(folder, calibration, swept):
     import numpy as np
     from measure.waveform import read_wrdata
 
-    names = ["temp-sweep", "supply_ok", "core_ok"] + [f"{line}_level" for line in LINES]
+    names = ["temp-sweep", "vref", "supply_ok", "core_ok", "settle"] + [f"{line}_level" for line in LINES]
     data = read_wrdata(folder / "vref.data", names)
     temps = data["temp-sweep"]
     half = float(environment("SIGNOFF_VDD")) / 2
@@ -200,6 +246,20 @@ def check_sweep(folder, calibration, swept):
         low = temps[data[signal] < half]
         if low.size:
             fail(f"{signal} is low at {low[0]:g} C in the sweep, so the core is not at its operating point")
+
+    # Check that every point was read at a stable state
+    moving = temps[np.abs(data["settle"]) > SETTLE_TOLERANCE]
+    if moving.size:
+        worst = np.max(np.abs(data["settle"])) * 1e3
+        fail(f"VREF still moves at {moving[0]:g} C, by up to {worst:.4f} mV over the second half of its transient")
+
+    # Check that the points lie on a smooth curve
+    fit = np.polyval(np.polyfit(temps, data["vref"], 3), temps)
+    departure = np.abs(data["vref"] - fit)
+    worst = int(np.argmax(departure))
+    print(f"{PROGRAM}: points within {departure[worst] * 1e3:.4f} mV of a cubic, worst at {temps[worst]:g} C")
+    if departure[worst] > SMOOTH_TOLERANCE:
+        fail(f"VREF at {temps[worst]:g} C lies {departure[worst] * 1e3:.3f} mV off a cubic through the points")
 
     # Compare the held point at 27 C with the end of the calibration
     vref_calibrated = value(calibration, "vref_end")

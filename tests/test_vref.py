@@ -34,12 +34,19 @@ def calibration_log(levels=None, vref_end=1.2300, xy_after=0.2e-3):
     return "\n".join(lines + [f"vref_end = {vref_end}", f"xy_after = {xy_after}"]) + "\n"
 
 
-def write_sweep(folder, supply_ok=VDD, core_ok=VDD, levels=None, temps=None):
+def bow(temps):
+    """Return a bandgap-like curve, 5 mV of bow over the range."""
+    return 1.23 - 5e-3 * ((temps - 42.5) / 82.5) ** 2
+
+
+def write_sweep(folder, supply_ok=VDD, core_ok=VDD, levels=None, temps=None, vref_values=None, settle=0.0):
     temps = np.arange(-40, 126, 15.0) if temps is None else temps
     levels = levels or {}
-    columns = {"temp-sweep": temps, "vref": np.full(temps.size, 1.23), "xy": np.zeros(temps.size),
+    columns = {"temp-sweep": temps, "vref": bow(temps) if vref_values is None else vref_values,
+               "xy": np.zeros(temps.size),
                "supply_ok": np.broadcast_to(supply_ok, temps.shape),
-               "core_ok": np.broadcast_to(core_ok, temps.shape)}
+               "core_ok": np.broadcast_to(core_ok, temps.shape),
+               "settle": np.broadcast_to(settle, temps.shape)}
     for line in vref.LINES:
         columns[f"{line}_level"] = np.broadcast_to(levels.get(line, 0.0), temps.shape)
     names = list(columns)
@@ -103,8 +110,50 @@ def test_last_figure_is_taken():
 def test_sweep_deck_has_one_thread(bench, monkeypatch):
     decks = {}
     monkeypatch.setattr(vref, "simulate", lambda folder, name, deck: decks.setdefault(name, deck))
+    monkeypatch.setattr(vref, "write_points", lambda folder, path: None)
     vref.sweep(bench, {line: 0.0 for line in vref.LINES})
     assert "set num_threads=1" in decks["sweep.sp"]
+    assert "dc temp" not in decks["sweep.sp"]
+    assert decks["sweep.sp"].count("option temp=$temperature") == 1
+
+
+# Take the end of each point's transient
+
+def write_point(folder, temp, vref_of_time, length=20e-6):
+    time = np.linspace(0, length, 41)
+    columns = {"time": time, "vref": vref_of_time(time), "xy": np.full(time.size, 1e-4),
+               "supply_ok": np.full(time.size, VDD), "core_ok": np.full(time.size, VDD)}
+    for line in vref.LINES:
+        columns[f"{line}_level"] = np.zeros(time.size)
+    names = list(columns)
+    np.savetxt(folder / f"point_{temp:g}", np.column_stack([columns[name] for name in names]),
+               header=" ".join(names), comments="")
+
+
+def test_points_take_the_last_sample_and_the_settling(bench):
+    for temp in vref.TEMPERATURES:
+        write_point(bench, temp, lambda time, temp=temp: 1.2 + temp * 1e-5 + 1e-3 * time / 20e-6)
+    vref.write_points(bench, bench / "vref.data")
+    table = np.loadtxt(bench / "vref.data", skiprows=1)
+    assert table[:, 0] == pytest.approx(vref.TEMPERATURES)
+    assert table[:, 1] == pytest.approx(1.201 + np.array(vref.TEMPERATURES) * 1e-5, abs=1e-9)
+    assert table[:, 5] == pytest.approx(0.5e-3, abs=1e-9)
+
+
+def test_points_missing_temperature_fails(bench):
+    for temp in vref.TEMPERATURES[:-1]:
+        write_point(bench, temp, lambda time: np.full(time.size, 1.2))
+    from measure.waveform import MeasureError
+
+    with pytest.raises(MeasureError, match="no such file"):
+        vref.write_points(bench, bench / "vref.data")
+
+
+def test_points_short_transient_fails(bench, capsys):
+    for temp in vref.TEMPERATURES:
+        write_point(bench, temp, lambda time: np.full(time.size, 1.2), length=5e-6)
+    assert exits(vref.write_points, bench, bench / "vref.data") == 1
+    assert "not 0 to" in capsys.readouterr().err
 
 
 # Check the sweep
@@ -113,6 +162,41 @@ def test_sweep_that_holds_passes(bench, capsys):
     write_sweep(bench)
     vref.check_sweep(bench, calibration_log(vref_end=1.2300), "vref_held = 1.2305\nxy_held = 0.0002\n")
     assert "1.230000 V after calibration, 1.230500 V held" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("settle", [25e-6, -25e-6])
+def test_point_still_moving_fails(bench, capsys, settle):
+    write_sweep(bench, settle=np.r_[np.zeros(4), settle, np.zeros(7)])
+    assert exits(vref.check_sweep, bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n") == 1
+    assert "still moves at 20 C" in capsys.readouterr().err
+
+
+def test_point_settled_within_tolerance_passes(bench):
+    write_sweep(bench, settle=15e-6)
+    vref.check_sweep(bench, calibration_log(vref_end=1.2300), "vref_held = 1.2300\nxy_held = 0\n")
+
+
+@pytest.mark.parametrize("step", [0.3e-3, -0.3e-3])
+def test_point_off_the_curve_fails(bench, capsys, step):
+    temps = np.arange(-40, 126, 15.0)
+    values = bow(temps)
+    values[6] += step
+    write_sweep(bench, vref_values=values)
+    assert exits(vref.check_sweep, bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n") == 1
+    assert "off a cubic" in capsys.readouterr().err
+
+
+def test_alternating_points_fail(bench, capsys):
+    temps = np.arange(-40, 126, 15.0)
+    write_sweep(bench, vref_values=bow(temps) + 2e-3 * (np.arange(12) % 2))
+    assert exits(vref.check_sweep, bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n") == 1
+    assert "off a cubic" in capsys.readouterr().err
+
+
+def test_small_wobble_passes(bench):
+    temps = np.arange(-40, 126, 15.0)
+    write_sweep(bench, vref_values=bow(temps) + 0.05e-3 * (np.arange(12) % 2))
+    vref.check_sweep(bench, calibration_log(vref_end=1.2300), "vref_held = 1.2300\nxy_held = 0\n")
 
 
 @pytest.mark.parametrize("held", [1.2312, 1.2288])
