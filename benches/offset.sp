@@ -8,6 +8,12 @@ junctionref amplifier offset before and after calibration, with the controller
 * netlist, schematic or extracted. Run directly, the deck shifts nothing.
 *@ shift xdut.xcore bgr_core g=gate_b $OFFSET
 
+* Loosen the charge tolerance
+* The kit's default of 1e-14 C makes the fF nodes of the comparator and the
+* logic buffers set the time step through the whole run. The residual moved by
+* under a microvolt with 1e-13 C.
+.option chgtol=1e-13
+
 * supply ramp
 vsup vdd 0 pwl(0 0 1u {vdd})
 

@@ -2,6 +2,11 @@ junctionref power-up from a 1 us supply ramp, with the controller
 .include $ROOT/cells/junctionref_analog.spice
 .include $ROOT/benches/controller.spice
 
+* Loosen the charge tolerance
+* The kit's default of 1e-14 C makes the fF nodes of the comparator and the
+* logic buffers set the time step through the whole run.
+.option chgtol=1e-13
+
 * supply ramp
 vsup vdd 0 pwl(0 0 1u {vdd})
 

@@ -16,7 +16,10 @@ export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CORNER_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CORNER_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-$(foreach library,$(SLOW_LIB_FILES) $(FAST_LIB_FILES),$(if $(wildcard $(library)),,$(error no Liberty at $(library), check PDK_ROOT)))
+
+# Estimate the power at the typical corner, in the final timing session only
+export TYPICAL_LIB_FILES = $(CORNER_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+$(foreach library,$(SLOW_LIB_FILES) $(FAST_LIB_FILES) $(TYPICAL_LIB_FILES),$(if $(wildcard $(library)),,$(error no Liberty at $(library), check PDK_ROOT)))
 
 # Repair hold 100 ps past zero, since the flow's parasitics and the final
 # extraction differ by some tens of picoseconds

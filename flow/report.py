@@ -5,6 +5,7 @@ import pathlib
 import re
 
 SLACK_LINE = re.compile(r"slack (\w+) (setup|hold) (\S+)\Z")
+POWER_LINE = re.compile(r"power typical (\S+) (\S+)\Z")
 ANTENNA_LINE = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.\Z")
 ROUTER_COUNT_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\Z")
 ROUTER_DONE_LINE = "[INFO DRT-0198] Complete detail routing."
@@ -102,3 +103,17 @@ def routed_violations(drc_text, route_log_text, source="routed DRC report"):
     if last_count != count:
         raise ReportError(f"{source} lists {count} violations but the router's log ends at {last_count}")
     return count
+
+
+def typical_power(text, source="final timing log"):
+    """Return the total and the leakage power at the typical corner, in W."""
+    found = [POWER_LINE.match(line) for line in text.splitlines() if line.startswith("power")]
+    if len(found) != 1 or found[0] is None:
+        raise ReportError(f"{source} has {len(found)} power lines, not one readable 'power typical' line")
+    try:
+        total, leakage = (float(value) for value in found[0].groups())
+    except ValueError:
+        raise ReportError(f"{source} power line has no numbers: {found[0].group(0)!r}") from None
+    if not (math.isfinite(total) and math.isfinite(leakage) and 0 < leakage < total):
+        raise ReportError(f"{source} gives a total power of {total} W with {leakage} W of leakage")
+    return total, leakage

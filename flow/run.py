@@ -14,6 +14,7 @@ PROGRAM = "flow"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 CORNERS = ("slow", "fast")
+TYPICAL_VDD = 1.8
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 STAGE_LINES = (
     re.compile(r"synth\.sh \S+ \S+/(\S+)\.log$"),
@@ -25,8 +26,8 @@ STAGE_LINES = (
 # The 5% derate is set in the SDC, which this session reads again with the
 # flow's extracted parasitics.
 FINAL_TIMING = """\
-define_corners {*}$::env(CORNERS)
-foreach corner $::env(CORNERS) {
+define_corners {*}$::env(CORNERS) typical
+foreach corner [concat $::env(CORNERS) typical] {
   foreach library $::env([string toupper $corner]_LIB_FILES) {
     read_liberty -corner $corner $library
   }
@@ -44,6 +45,11 @@ foreach corner $::env(CORNERS) {
   puts [format "slack %s hold %.4f" $corner [worst_slack -corner $corner -min]]
 }
 check_antennas
+
+# Estimate the power at the typical corner with the tool's default activity
+array set power_keys {-corner typical}
+lassign [lrange [sta::design_power [sta::parse_scene power_keys]] 0 3] internal switching leakage total
+puts [format "power typical %.6e %.6e" $total $leakage]
 """
 
 
@@ -115,6 +121,7 @@ def main():
         timing_log = report.read(work / "logs" / stem / "final_timing.log")
         slacks = report.corner_slacks(timing_log, CORNERS)
         antennas = report.antenna_violations(timing_log)
+        power, leakage = report.typical_power(timing_log)
         drc = report.routed_violations(report.read(work / "reports" / stem / "5_route_drc.rpt"),
                                        report.read(work / "logs" / stem / "5_2_route.log"))
         for name in ("6_final.odb", "6_final.gds"):
@@ -131,9 +138,13 @@ def main():
               f"hold slack {slacks[corner]['hold']:.4f} ns", flush=True)
     print(f"{PROGRAM}: {drc} routed DRC and {antennas} antenna violations; worst setup at {setup_corner}, "
           f"worst hold at {hold_corner}; finished in {time.monotonic() - began:.0f} s")
+    print(f"{PROGRAM}: {power * 1e6:.3f} uW at typical with the default activity, {leakage * 1e9:.3f} nW of it "
+          f"leakage", flush=True)
     print(f"violations = {drc + antennas}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"current_ua = {power / TYPICAL_VDD * 1e6:.6g}")
+    print(f"leakage_na = {leakage / TYPICAL_VDD * 1e9:.6g}")
 
 
 if __name__ == "__main__":

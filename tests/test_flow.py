@@ -97,3 +97,24 @@ def test_bench_fails_without_figures(tmp_path, flow, message):
     assert completed.returncode == 1
     assert message in completed.stderr
     assert " = " not in completed.stdout
+
+
+# Read the typical power
+
+def test_typical_power_read():
+    total, leakage = report.typical_power("slack fast hold 0.1\npower typical 2.500000e-06 4.000000e-09\n")
+    assert total == pytest.approx(2.5e-6, rel=1e-9)
+    assert leakage == pytest.approx(4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("slack fast hold 0.1\n", "0 power lines"),
+    ("power typical 2e-06 4e-09\npower typical 3e-06 4e-09\n", "2 power lines"),
+    ("power typical 2e-06\n", "not one readable"),
+    ("power typical 2e-06 abc\n", "no numbers"),
+    ("power typical nan 4e-09\n", "total power of nan"),
+    ("power typical 4e-09 2e-06\n", "total power of 4e-09"),
+])
+def test_bad_power_line_fails(text, message):
+    with pytest.raises(ReportError, match=message):
+        report.typical_power(text)
