@@ -24,13 +24,17 @@ HELD_TOLERANCE = 1e-3
 # Temperature points, each read at the end of a transient from its own
 # operating point. VREF must not move by more than SETTLE_TOLERANCE over the
 # second half of that transient, and no point may lie further than
-# SMOOTH_TOLERANCE from a cubic through all of them.
+# SMOOTH_TOLERANCE from a polynomial of SMOOTH_DEGREE through all of them. A
+# cubic missed the real bend that leakage gives some seeds above 100 C by
+# 0.25 mV, while points that alternate between neighbours stay millivolts
+# off any polynomial of a degree well under their number.
 TEMPERATURES = tuple(range(-40, 126, 15))
 POINT_STEP = "1u"
 POINT_LENGTH = 20e-6
 POINT_NAMES = ["vref", "xy", "supply_ok", "core_ok", "settle"]
 SETTLE_TOLERANCE = 20e-6
 SMOOTH_TOLERANCE = 0.2e-3
+SMOOTH_DEGREE = 5
 
 INCLUDES = """\
 .include "{header}"
@@ -254,12 +258,12 @@ def check_sweep(folder, calibration, swept):
         fail(f"VREF still moves at {moving[0]:g} C, by up to {worst:.4f} mV over the second half of its transient")
 
     # Check that the points lie on a smooth curve
-    fit = np.polyval(np.polyfit(temps, data["vref"], 3), temps)
+    fit = np.polyval(np.polyfit(temps, data["vref"], SMOOTH_DEGREE), temps)
     departure = np.abs(data["vref"] - fit)
     worst = int(np.argmax(departure))
-    print(f"{PROGRAM}: points within {departure[worst] * 1e3:.4f} mV of a cubic, worst at {temps[worst]:g} C")
+    print(f"{PROGRAM}: points within {departure[worst] * 1e3:.4f} mV of a smooth curve, worst at {temps[worst]:g} C")
     if departure[worst] > SMOOTH_TOLERANCE:
-        fail(f"VREF at {temps[worst]:g} C lies {departure[worst] * 1e3:.3f} mV off a cubic through the points")
+        fail(f"VREF at {temps[worst]:g} C lies {departure[worst] * 1e3:.3f} mV off a smooth curve through the points")
 
     # Compare the held point at 27 C with the end of the calibration
     vref_calibrated = value(calibration, "vref_end")

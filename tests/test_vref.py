@@ -176,21 +176,30 @@ def test_point_settled_within_tolerance_passes(bench):
     vref.check_sweep(bench, calibration_log(vref_end=1.2300), "vref_held = 1.2300\nxy_held = 0\n")
 
 
-@pytest.mark.parametrize("step", [0.3e-3, -0.3e-3])
+@pytest.mark.parametrize("step", [0.5e-3, -0.5e-3])
 def test_point_off_the_curve_fails(bench, capsys, step):
     temps = np.arange(-40, 126, 15.0)
     values = bow(temps)
     values[6] += step
     write_sweep(bench, vref_values=values)
     assert exits(vref.check_sweep, bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n") == 1
-    assert "off a cubic" in capsys.readouterr().err
+    assert "off a smooth curve" in capsys.readouterr().err
 
 
 def test_alternating_points_fail(bench, capsys):
     temps = np.arange(-40, 126, 15.0)
     write_sweep(bench, vref_values=bow(temps) + 2e-3 * (np.arange(12) % 2))
     assert exits(vref.check_sweep, bench, calibration_log(), "vref_held = 1.23\nxy_held = 0\n") == 1
-    assert "off a cubic" in capsys.readouterr().err
+    assert "off a smooth curve" in capsys.readouterr().err
+
+
+def test_leakage_bend_passes(bench):
+    # a fast_hot seed whose VREF turns up above 95 C, read on transistors
+    temps = np.arange(-40, 126, 15.0)
+    values = np.array([1.228615, 1.230582, 1.232272, 1.233708, 1.234907, 1.235892, 1.236687,
+                       1.237331, 1.237880, 1.238437, 1.239221, 1.240758])
+    write_sweep(bench, vref_values=values)
+    vref.check_sweep(bench, calibration_log(vref_end=1.2349), "vref_held = 1.2349\nxy_held = 0\n")
 
 
 def test_small_wobble_passes(bench):
