@@ -54,7 +54,8 @@ set num_threads=1
 * shift the drivers off
 *@ alter
 
-tran 10n 100u 0 20n
+* Run past the 100 us limit, so that a state never left reads as a bound above it
+tran 10n 105u 0 20n
 
 * read pg just before the clamps let go
 meas tran pg_zero_held_v find v(xzero.pg) at=1.19u

@@ -11,18 +11,11 @@ PROGRAM = "startup"
 
 
 def startup_time(time, vref, start, vector="vref"):
-    """Return the time from start until VREF enters its window for good (s)."""
-    time, vref = after_start(time, start, vref)
-    if not VREF_LOW <= vref[-1] <= VREF_HIGH:
-        raise MeasureError(f"{vector} ends at {vref[-1]:.4f} V, outside {VREF_LOW} to {VREF_HIGH} V")
-    return window_entry(time, vref, VREF_LOW, VREF_HIGH) - start
-
-
-def unaided_time(time, vref, start, vector):
-    """Return the start-up time of a record that may never start, and a note.
+    """Return the time from start until VREF enters its window for good (s), and a note.
 
     A record that ends outside the window counts as starting at its end, a
-    lower bound.
+    lower bound, so that a start-up that never happens still gives a figure
+    that fails its row.
     """
     time, vref = after_start(time, start, vref)
     if VREF_LOW <= vref[-1] <= VREF_HIGH:
@@ -34,11 +27,11 @@ def unaided_time(time, vref, start, vector):
 
 def startup_figures(time, vectors, start, name, vector, alone=None, lead_name="lead_us"):
     """Return the figures and the notes of one start-up record."""
-    aided = startup_time(time, vectors[vector], start, vector)
+    aided, note = startup_time(time, vectors[vector], start, vector)
     figures = [(name, aided * 1e6)]
-    notes = []
+    notes = [note] if note else []
     if alone is not None:
-        unaided, note = unaided_time(time, vectors[alone], start, alone)
+        unaided, note = startup_time(time, vectors[alone], start, alone)
         figures.append((lead_name, (unaided - aided) * 1e6))
         notes += [note] if note else []
     return figures, notes

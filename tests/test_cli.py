@@ -117,8 +117,19 @@ def test_startup_from_later_start(cli, cases):
 
 
 def test_startup_never_enters(cli, cases):
+    # the record ends at 40 us with VREF at 1.35 V
     result = cli("startup", cases / "powerup_high_vref.data", "--start", 0)
-    check_failure(result, "vref ends at 1.3500 V, outside 1.14 to 1.26 V")
+    assert result.returncode == 0, result.stderr
+    assert result.figures == {"start_us": pytest.approx(40.0, rel=1e-9)}
+    assert result.notes == ["note: vref ends at 1.3500 V, outside 1.14 to 1.26 V, so its start-up time is "
+                            "taken as the record's end, a lower bound"]
+
+
+def test_startup_neither_enters(cli, cases):
+    result = cli("startup", cases / "powerup_high_vref.data", "--start", 5e-6, "--alone", "vref")
+    assert result.returncode == 0, result.stderr
+    assert result.figures == {"start_us": pytest.approx(35.0, rel=1e-9), "lead_us": pytest.approx(0.0, abs=1e-9)}
+    assert len(result.notes) == 2
 
 
 def test_startup_lead_over_unaided(cli, cases):
