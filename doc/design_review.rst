@@ -297,3 +297,48 @@ The start-up block's push (a PMOS from vdd to pg, switched on above about four t
      - none shown
      - Without the push an excursion holds supply_ok low until the amplifier returns, and the asynchronous reset restarts the calibration.
      - logic bench (supply_ok interrupts); startup rows
+
+Curvature correction review
+---------------------------
+
+Before anything was simulated, a second-order correction by a T ln T branch was read against the specification and a description of it alone. The branch had a fourth PNP, Q4, fed by a temperature-independent current I_Z of about 0.625 uA, and R4 from q2 (between R1 and Q2) to Q4's emitter, with R4 = R2/((eta - 1) ln 8). The reader worked the cases by calculation from the kit's combined models and single-device DC sweeps, and solved the core with ideal mirrors; that calculation gives 25.9 ppm/C for the present core, close to the simulated figure. Its findings chose the other technique of the plan, a resistor ratio with a second temperature coefficient, which the core now carries (see "Curvature of VREF" in ``doc/failures.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Q4's own emitter resistance, VT/I_Z, is 40.7 kOhm at 27 C and 54 kOhm at 125 C, in series with R4 (16.1 kOhm). The injected current at 125 C is 0.12 uA (1.8% of the branch current) where the first-order formula gives 0.57 uA (8.3%), and the branch adds a slope of -0.09 VT ln(T/T0), not the +3 needed. No R4 from 0.7 to 27 kOhm brings the nominal box tempco at tt under 20.3 ppm/C. An eight-unit Q4 at 5.1 uA reaches 19.5 ppm/C and breaks the 3 uA budget, and a buffered q4 carries the buffer's offset to VREF about four times.
+     - fatal
+     - The T ln T branch was dropped.
+     - none, since the branch is not built
+   * - K2
+     - The kit PNP's model has XTI = 5.0 and EG = 1.125, so eta - 1 is 4.52 with a PTAT emitter current, not the 2.5 to 3 assumed. Even an ideal injected current left 4.5 to 9.6 ppm/C with R4 sized on the lower eta.
+     - minor
+     - Any curvature term is sized on simulations of the kit's devices, not on eta.
+     - tempco_nominal and tempco_nominal_corners (extracted core)
+   * - K3
+     - At full strength the branch moves VREF by 0.78 mV and 2.1 ppm/C for each 1% of I_Z. The VGS of I_Z's nfet_01v8 moves by about 18 mV between tt and ss or ff, which moves I_Z by 1.6 to 2.5% and tilts VREF by 3.4 to 5.3 ppm/C, and the mismatch of its two copies gives about 4% of I_Z, 8.7 ppm/C and 3.3 mV of VREF at one sigma.
+     - serious
+     - Dropped with K1. The resistor ratio needs no current.
+     - none, since the branch is not built
+   * - K4
+     - With the core at 20 nA the branch still feeds about 0.21 uA into q2, and x - y is -7.7 mV at slow_cold where it is +41 mV today, so below about 35 nA the amplifier would drive the core off against the kick.
+     - minor
+     - Dropped with K1.
+     - none, since the branch is not built
+   * - K5
+     - A Verilog-A term with the formula's coefficient predicts 29.1 mV at 125 C where the circuit gives 5.9 mV, which fails the model row.
+     - minor
+     - The model takes the correction from the core's own runs at each corner (see the model's ratio term).
+     - model_vref at -40, 27 and 125 C
+   * - K6
+     - The resistor ratio had been set aside on its own tilt between the res corners, about 5 ppm/C against the 3 ppm/C budget. In the combined models the body of res_high_po moves by 13.85% between the res corners and its head by 12.5%, and the head has no temperature coefficient. With R1's head share 0.40 above R2's, the calculation gives 2.0, 6.1 and 3.2 ppm/C at tt, slow_cold and fast_hot. Its own tilt of +6.4 ppm/C at res high and -14.3 ppm/C at res low opposes the present core's own tilt at the res corners (-12.2 and +15.5 ppm/C), so the net is -5.8 and +1.2 ppm/C. Head mismatch with 2.85 um wide segments adds about 3.8 ppm/C and 1.5 mV at one sigma.
+     - serious
+     - R1 is made of short, wide segments whose resistance is mostly head, R2 of the long segments, and R2/R1 is centred again. The correction rests on the kit's head model, in which the combined and the plain ngspice libraries disagree on the head's temperature coefficient.
+     - tempco_nominal, tempco_nominal_corners, tempco_seeds_corners (extracted core); vref_lowest, vref_highest and vref_spread_pct over 20 seeds
