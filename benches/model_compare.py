@@ -209,6 +209,33 @@ def figures(text, label):
     return found
 
 
+def offset_gain(closed_xy, closed_vref, codes=GAIN_CODES):
+    """Return the closed loop's gain from x - y to VREF between two codes.
+
+    A code that raises x - y lowers VREF, so the gain is positive.
+    """
+    low, high = codes
+    if set(codes) - set(closed_xy) or set(codes) - set(closed_vref):
+        fail("the closed loop printed no level at a gain code")
+    xy_span = closed_xy[high] - closed_xy[low]
+    if abs(xy_span) < 1e-3:
+        fail(f"x - y moved only {xy_span * 1e3:.3f} mV between codes {low} and {high}")
+    return -(closed_vref[high] - closed_vref[low]) / xy_span
+
+
+def vref_errors(model_temps, model_vref, measured, temps=TEMPS):
+    """Return the model's error against the transistors at each temperature (mV), and the worst magnitude."""
+    errors = {}
+    for temp in temps:
+        match = np.flatnonzero(np.isclose(model_temps, temp))
+        if match.size != 1:
+            fail(f"the model sweep has no point at {temp:g} C")
+        if temp not in measured:
+            fail(f"the transistors have no VREF at {temp:g} C")
+        errors[temp] = (float(model_vref[match[0]]) - measured[temp]) * 1e3
+    return errors, max(abs(error) for error in errors.values())
+
+
 def run_core(folder):
     progress(f"running the core alone at {CURRENTS[0] * 1e6:g} and {CURRENTS[1] * 1e6:g} uA")
     deck = CORE.format(includes=transistors.includes(BLOCKS), low=CURRENTS[0], high=CURRENTS[1])
@@ -344,13 +371,7 @@ def main():
         progress(f"parameter {key} = {value:.6g}")
 
     # Measure the offset-to-VREF gain on the closed loop
-    low, high = GAIN_CODES
-    if set(GAIN_CODES) - set(at_27["closed_xy"]) or set(GAIN_CODES) - set(at_27["closed_vref"]):
-        fail("the closed loop printed no level at a gain code")
-    xy_span = at_27["closed_xy"][high] - at_27["closed_xy"][low]
-    if abs(xy_span) < 1e-3:
-        fail(f"x - y moved only {xy_span * 1e3:.3f} mV between codes {low} and {high}")
-    gain = -(at_27["closed_vref"][high] - at_27["closed_vref"][low]) / xy_span
+    gain = offset_gain(at_27["closed_xy"], at_27["closed_vref"])
     print(f"offset_gain = {gain:.4f}")
 
     # Compare the model with the transistors at the same code
@@ -360,18 +381,12 @@ def main():
     print(f"code = {code}")
     print(f"model_code = {model_code:.0f}")
     print(f"model_offset_gain = {transistors.value(text, 'model_offset_gain'):.4f}")
-    errors = []
-    for temp in TEMPS:
-        match = np.flatnonzero(np.isclose(data["temp-sweep"], temp))
-        if match.size != 1:
-            fail(f"the model sweep has no point at {temp:g} C")
-        modelled = float(data["vref_model"][match[0]])
-        error = (modelled - measured[temp]) * 1e3
-        errors.append(abs(error))
+    errors, worst = vref_errors(data["temp-sweep"], data["vref_model"], measured)
+    for temp, error in errors.items():
         name = f"{temp:g}".replace("-", "m")
-        progress(f"VREF at {temp:g} C: transistors {measured[temp]:.6f} V, model {modelled:.6f} V")
+        progress(f"VREF at {temp:g} C: transistors {measured[temp]:.6f} V, model {measured[temp] + error * 1e-3:.6f} V")
         print(f"vref_error_{name}_mv = {error:.4f}")
-    print(f"vref_error_mv = {max(errors):.4f}")
+    print(f"vref_error_mv = {worst:.4f}")
     record = {"parameters": fitted, "code": code, "model_code": int(round(model_code)),
               "offset_gain": gain}
     (folder / "parameters.json").write_text(json.dumps(record, indent=2) + "\n")

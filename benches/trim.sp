@@ -66,6 +66,19 @@ foreach code 32 0 63
 end
 
 * take the smaller span from mid code
+* An unset null reads as zero in an expression, so check each one first.
+if $?vin_0 = 0
+  echo "error: no null at code 0"
+  quit 1
+end
+if $?vin_32 = 0
+  echo "error: no null at code 32"
+  quit 1
+end
+if $?vin_63 = 0
+  echo "error: no null at code 63"
+  quit 1
+end
 echo "vin_0_mv = $vin_0"
 echo "vin_32_mv = $vin_32"
 echo "vin_63_mv = $vin_63"

@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import datetime
 import pathlib
+import re
 import shlex
 import shutil
 import subprocess
@@ -21,10 +22,30 @@ BENCHES = [
     ("startup", "startup"),
     ("bias", "followers"),
     ("whole circuit with the comparator", "powerup"),
+    ("analog macro at mid code", "psrr"),
 ]
 CORNERS = ["slow_cold_high", "slow_cold_passives_low", "slow_hot", "fast_hot_low",
            "fast_hot_passives_high", "fast_cold", "fs_hot_low", "sf_cold_low"]
 SIM_STATUS = {0: "met", 1: "a failed run or an unmet row", 2: "a configuration that cannot be read"}
+
+# Rows that the specification holds at the typical corner alone, which a
+# crossing may miss without a fault
+TYPICAL_ONLY = {"bias_typical", "supply_current", "psrr_typical"}
+ROW_LINE = re.compile(r"row (\w+), (met|missed|measured|not measured)\b")
+
+
+def result(status, lines):
+    """Return the record's word for one run from its exit status and its lines."""
+    if status != 1:
+        return SIM_STATUS.get(status, f"exit {status}")
+    rows = [ROW_LINE.match(line) for line in lines if line.startswith("row ")]
+    if any(match is None for match in rows):
+        return SIM_STATUS[1]
+    missed = {match.group(1) for match in rows if match.group(2) in ("missed", "not measured")}
+    errors = [line for line in lines if line.startswith("error")]
+    if missed and not errors and missed <= TYPICAL_ONLY:
+        return f"met, but for {', '.join(sorted(missed))}, held at tt alone"
+    return SIM_STATUS[1]
 
 
 def simulate(config, build, bench, corner):
@@ -72,18 +93,18 @@ def main():
         "schematics, as the configuration gives them, nominal devices (no mismatch samples), run on "
         f"{datetime.date.today().isoformat()} by `make crossings`, which runs "
         f"`signoff sim {args.config} BENCH --corner CORNER --samples 0` for each pair below. "
-        "The corners are in the configuration named. The result is signoff sim's exit status. The power-up "
-        "also prints the row bias_typical, which the specification holds at the typical corner only, so "
-        "at these corners it can read missed without a fault.",
+        "The corners are in the configuration named. The result is signoff sim's exit status, read as met "
+        f"where the only rows missed are those that the specification holds at tt alone ({', '.join(sorted(TYPICAL_ONLY))}).",
         "",
         "| Block | Bench | Corner | Result | Figures and rows |",
         "|---|---|---|---|---|",
     ]
     failed = 0
     for bench, corner, status, kept in results:
-        failed += status != 0
+        word = result(status, kept)
+        failed += not word.startswith("met")
         text = "<br>".join(line.replace("|", "/") for line in kept)
-        lines.append(f"| {blocks[bench]} | {bench} | {corner} | {SIM_STATUS.get(status, f'exit {status}')} | {text} |")
+        lines.append(f"| {blocks[bench]} | {bench} | {corner} | {word} | {text} |")
     (ROOT / args.output).write_text("\n".join(lines) + "\n")
     print(f"{PROGRAM}: wrote {args.output}, {failed} of {len(results)} runs failed or missed a row")
     return 1 if failed else 0

@@ -25,9 +25,10 @@ DRAW_SEED = 7
 CELLS = '["bgr_core", "error_amp", "bias", "startup", "comparator"]'
 
 # limits of the specification that the model can judge
+# VREF must stay within 3% of its typical value, which is the nominal part's
+# VREF at 27 C at tt after calibration, on the model like every part here.
 RESIDUAL_MAX_MV = 1.0
-VREF_MIN_V = 1.14
-VREF_MAX_V = 1.26
+VREF_SPREAD = 0.03
 TEMPCO_MAX = 75.0
 TEMPCO_STRETCH = 60.0
 
@@ -105,7 +106,14 @@ def mismatch_terms(nominal, sample):
     }, bend
 
 
-def judge(temps, vref, xy):
+def vref_window(typical):
+    """Return the lowest and highest VREF allowed around the typical value."""
+    if not typical > 0:
+        raise MeasureError(f"typical VREF {typical} V is not positive")
+    return typical * (1 - VREF_SPREAD), typical * (1 + VREF_SPREAD)
+
+
+def judge(temps, vref, xy, window):
     """Return the figures of one part and whether it meets each limit."""
     residual = abs(float(np.interp(27.0, temps, xy))) * 1e3
     tempco = box_tempco(temps, vref)
@@ -113,7 +121,7 @@ def judge(temps, vref, xy):
                "vref_27_v": float(np.interp(27.0, temps, vref)), "tempco_ppm": tempco}
     passes = {
         "residual": residual <= RESIDUAL_MAX_MV,
-        "window": VREF_MIN_V <= vref.min() and vref.max() <= VREF_MAX_V,
+        "window": window[0] <= vref.min() and vref.max() <= window[1],
         "tempco": tempco <= TEMPCO_MAX,
     }
     return figures, passes
@@ -164,6 +172,8 @@ def main():
                                "--out", str(folder)], cwd=ROOT, check=False)
         progress(f"signoff sim exited with {done.returncode}")
 
+    if CORNERS[0] != "tt":
+        fail("the typical VREF comes from the first corner, which must be tt")
     rng = np.random.default_rng(DRAW_SEED)
     report = []
     all_figures = {}
@@ -191,7 +201,17 @@ def main():
             cards.append(parameters.instance(f"p{index}", values, f"vref{index} ib{index} code{index} xy{index} 0"))
             cards.append(f"rv{index} vref{index} 0 1g\nrc{index} code{index} 0 1g\nrx{index} xy{index} 0 1g\n"
                          f"vi{index} ib{index} 0 0")
+        # Add the nominal part, whose VREF at 27 C at tt is the typical value
+        if corner == CORNERS[0]:
+            nominal_values = {**fitted["parameters"], "offset": 0.0, "offset_t1": 0.0, "trim_gain": 0.0,
+                              "offset_held": 0.0}
+            cards.append(parameters.instance("nominal", nominal_values, "vref_nominal ib_nominal code_nominal "
+                                             "xy_nominal 0"))
+            cards.append("rvn vref_nominal 0 1g\nrcn code_nominal 0 1g\nrxn xy_nominal 0 1g\n"
+                         "vin ib_nominal 0 0")
         vectors = " ".join(f"v(vref{index}) v(xy{index}) v(code{index})" for index in range(PARTS))
+        if corner == CORNERS[0]:
+            vectors += " v(vref_nominal)"
         folder = build / corner
         folder.mkdir(exist_ok=True)
         deck = folder / "yield.sp"
@@ -205,18 +225,24 @@ def main():
             fail(f"ngspice exited with {result.returncode} at {corner}, see {folder / 'yield.log'}")
         names = ["temp-sweep"] + [name for index in range(PARTS)
                                   for name in (f"v(vref{index})", f"v(xy{index})", f"v(code{index})")]
+        if corner == CORNERS[0]:
+            names.append("v(vref_nominal)")
         try:
             data = read_wrdata(folder / "yield.data", names)
+            temps = data["temp-sweep"]
+            if corner == CORNERS[0]:
+                typical = float(np.interp(27.0, temps, data["v(vref_nominal)"]))
+                window = vref_window(typical)
+                progress(f"typical VREF {typical:.4f} V, window {window[0]:.4f} to {window[1]:.4f} V")
         except MeasureError as error:
             fail(str(error))
-        temps = data["temp-sweep"]
 
         figures, fails = [], {"residual": 0, "window": 0, "tempco": 0}
         good = 0
         stretch_misses = 0
         codes = []
         for index in range(PARTS):
-            part, passes = judge(temps, data[f"v(vref{index})"], data[f"v(xy{index})"])
+            part, passes = judge(temps, data[f"v(vref{index})"], data[f"v(xy{index})"], window)
             codes.append(float(data[f"v(code{index})"][0]))
             figures.append(part)
             for key, ok in passes.items():
@@ -244,8 +270,8 @@ def main():
         vmax = np.array([part["vref_max_v"] for part in figures])
         report += ["| Figure | Limit | Worst | Parts missing it |", "|---|---|---|---|",
                    f"| Residual offset after calibration at 27 C | at most {RESIDUAL_MAX_MV:g} mV | {residual.max():.4f} mV | {fails['residual']} |",
-                   f"| Lowest VREF, -40 to 125 C | at least {VREF_MIN_V:g} V | {vmin.min():.4f} V | {int(np.sum(vmin < VREF_MIN_V))} |",
-                   f"| Highest VREF, -40 to 125 C | at most {VREF_MAX_V:g} V | {vmax.max():.4f} V | {int(np.sum(vmax > VREF_MAX_V))} |",
+                   f"| Lowest VREF, -40 to 125 C | at least {window[0]:.4f} V | {vmin.min():.4f} V | {int(np.sum(vmin < window[0]))} |",
+                   f"| Highest VREF, -40 to 125 C | at most {window[1]:.4f} V | {vmax.max():.4f} V | {int(np.sum(vmax > window[1]))} |",
                    f"| Box tempco | at most {TEMPCO_MAX:g} ppm/C | {tempco.max():.2f} ppm/C | {fails['tempco']} |",
                    f"| Box tempco, stretch | at most {TEMPCO_STRETCH:g} ppm/C | {tempco.max():.2f} ppm/C | {stretch_misses} |",
                    "", f"Yield against every limit above but the stretch: {good} of {PARTS} "
@@ -266,7 +292,9 @@ def main():
         "the same corner, each taken against the corner's nominal run as an offset at 27 C, its drift, the "
         "trim step's gain error and the held null's own offset. A multivariate normal fitted to those "
         f"{SEEDED} sets gives {PARTS} parts (draw seed {DRAW_SEED}). Each part goes through the model's "
-        "static calibration at 27 C and a sweep from -40 to 125 C in 5 C steps.", "",
+        "static calibration at 27 C and a sweep from -40 to 125 C in 5 C steps. The VREF window is "
+        f"{100 * VREF_SPREAD:g}% either side of the typical value, the nominal part's VREF at 27 C at tt "
+        f"on the model, {typical:.4f} V.", "",
         "Only the amplifier's mismatch is drawn. The mismatch of the PNPs, the resistors and the PMOS bank "
         "is not in the model, so the VREF window and tempco figures here leave it out; the vref bench's "
         "seeded runs on transistors carry it.", "",
