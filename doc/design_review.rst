@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it at the worst corner. A second reading of the plan added four cases (R1 to R4). Each finding that held is listed below with the fix that the cells and the controller now carry and the test or run that covers it. Findings still open are also on the pending list that CI prints (``signoff/pending``).
+The plan was reviewed before design work by reading and calculation, with concrete cases worked through it at the worst corner. A second reading of the plan added four cases (R1 to R4). Each finding that held is listed below with the fix that the cells and the controller now carry and the test or run that covers it. Findings still open are also on the pending list that CI prints (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +120,8 @@ The first circuit was read again with its netlists, and run outside CI at more c
    * - D5
      - The start-up row passed with the kick disabled, and its measurement printed a note and exited 0 when VREF ended outside its window.
      - serious
-     - The startup bench runs a second macro with the start-up block's pg drivers shifted off, its rows require the drivers to leave each state sooner, the measurement exits 1 outside the window, and the planted start-up fault is described by the failure it causes (VREF settles at 1.300 V).
-     - startup, startup_kick, startup_push. The planted fault startup_kick_before_inverter leaves VREF at 0 V at slow_cold, where the bench exits non-zero, which signoff counts as an error and not as a catch, so it is listed in ``signoff/pending``. A run with the push's drain moved off pg left the startup_push lead unchanged, and a run with only the kick shifted off gave the same lead as with both off (within 0.2 us at the three corners, revision 7717afd), so the full-current state is left by the amplifier and the kick, and the row startup_push shows the kick. The push was then removed (see the start-up push review).
+     - The startup bench runs a second macro with the start-up block's pg drivers shifted off, and its rows require the drivers to leave each state sooner. A state that never enters the window gives the record's end, 105 us, as a lower bound with a note, which fails the start-up row. The planted start-up fault is described by the failure it causes (VREF stays near 0 V at slow_cold).
+     - startup, startup_kick, startup_push, and the planted fault startup_kick_before_inverter, caught by startup_kick at every corner. A run with the push's drain moved off pg left the startup_push lead unchanged, and a run with only the kick shifted off gave the same lead as with both off (within 0.2 us at the three corners, revision 7717afd), so the full-current state is left by the amplifier and the kick, and the row startup_push shows the kick. The push was then removed (see the start-up push review).
    * - C6
      - Offsets of 13 to 16 mV were left with 1.3 to 1.6 mV after calibration, because the search runs at the uncalibrated current.
      - serious
@@ -170,13 +170,13 @@ The first circuit was read again with its netlists, and run outside CI at more c
    * - C15
      - The start-up block and the comparator were simulated with junction areas but no wire estimates, which the specification asks of every schematic, and in the whole circuit supply_ok rose at 0.5 us of the 1 us ramp at tt, before the logic supply was valid.
      - minor
-     - Both cells now carry wire estimates (5 to 20 fF in the start-up block, 2 to 5 fF in the comparator, equal on both sides of the latch). With them supply_ok first rises after the supply is valid at tt and slow_cold (5.3 and 7.2 us) and at five of the seven crossings (2.9 to 5.6 us), where before it rose near 0.5 us at six of them. At fast_hot, and at the two ff crossings at 1.62 V, it still rises near 0.5 us, so the early rise is a race that the estimates only move; it stays on the pending list as powerup_random_state.
+     - Both cells now carry wire estimates (5 to 20 fF in the start-up block, 2 to 5 fF in the comparator, equal on both sides of the latch). With them supply_ok first rises after the supply is valid at tt and slow_cold (5.3 and 7.2 us) and at five of the seven crossings (2.9 to 5.6 us), where before it rose near 0.5 us at six of them. At fast_hot, and at the two ff crossings at 1.62 V, it still rose near 0.5 us, so the early rise was a race that the estimates only moved. Three 0.1 pF capacitors that hold kick, det_out and pg_out at their power-up levels removed it (see R1).
      - powerup bench's reset_ns at tt, slow_cold and fast_hot (single-bench runs, revision 37ced75) and at the crossings (``runs/crossings.md``); every row of the CI run named in ``runs/signoff_table.md``
 
 Supply detector review
 ----------------------
 
-The new supply detector was read, before it was simulated, against the specification and its description alone, with hand calculation and single-device runs of the kit. Each finding is listed with what the cells now do about it.
+The new supply detector was read, before it was simulated, against the specification and its description alone, with calculation and single-device runs of the kit. Each finding is listed with what the cells now do about it.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ The amplifier's bias scheme (tail mirror on the bank's PTAT line with a VGS/R fl
 Start-up push review
 --------------------
 
-The start-up block's push (a PMOS from vdd to pg, switched on above about four times the nominal bank current) showed no effect in any run: with its driver shifted off, the full-current state ended as soon as with both drivers on. Its removal was read against the specification and a description of the start-up block alone, by hand calculation, before it was simulated. The reading worked the window's edges at both supplies, the full-current state at ss and -40 C and at ff and 125 C, a 60 us hold with pg on its capacitor, supply steps, an amplifier saturated when hold closes, the zero-current state, and the 1 us and 1 ms ramps. It showed no failing case, because the push acts only after hi has risen, so core_ok and supply_ok fall and the controller is reset whether the push is there or not. It named four points that decide whether the push mattered, listed below. The push is removed, and the high-current sense stays, since core_ok needs the window's upper edge.
+The start-up block's push (a PMOS from vdd to pg, switched on above about four times the nominal bank current) showed no effect in any run: with its driver shifted off, the full-current state ended as soon as with both drivers on. Its removal was read against the specification and a description of the start-up block alone, by calculation, before it was simulated. The reading worked the window's edges at both supplies, the full-current state at ss and -40 C and at ff and 125 C, a 60 us hold with pg on its capacitor, supply steps, an amplifier saturated when hold closes, the zero-current state, and the 1 us and 1 ms ramps. It showed no failing case, because the push acts only after hi has risen, so core_ok and supply_ok fall and the controller is reset whether the push is there or not. It named four points that decide whether the push mattered, listed below. The push is removed, and the high-current sense stays, since core_ok needs the window's upper edge.
 
 .. list-table::
    :header-rows: 1
