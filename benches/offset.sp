@@ -28,18 +28,32 @@ xdut vdd 0 vref ib1 ib2 trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe
 xcal vdd 0 clk supply_ok core_ok cmp trim0 trim1 trim2 trim3 trim4 trim5 hold short strobe done
 + controller
 
+* A second start-up block on a supply of its own, with pg on a source, finds
+* the sense level at which the high-current edge of core_ok trips
+vsup_window vdd_window 0 {vdd}
+vpg_window pg_window 0 0
+xwindow vdd_window 0 pg_window supply_ok_window core_ok_window startup
+
 * loads
 cl vref 0 10p
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .save v(vdd) v(vref) v(done) v(hold) v(short) v(strobe) v(supply_ok) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-+ v(xdut.x) v(xdut.y) v(xdut.amp_out) v(xdut.pg)
++ v(xdut.x) v(xdut.y) v(xdut.amp_out) v(xdut.pg) v(xdut.xstart.hi_s)
++ v(vdd_window) v(xwindow.hi_s) v(xwindow.hi_n)
 .control
 set num_threads=1
 
 * shift the pair
 *@ alter
+
+* find the sense level of the high-current trip
+* The main macro sits at 0 V in this sweep, since its supply starts at 0.
+dc vpg_window 0 2 2m
+let half_window = v(vdd_window)[0] / 2
+meas dc hi_trip_v find v(xwindow.hi_s) when v(xwindow.hi_n)=half_window rise=1
+set hi_trip_text = "$&hi_trip_v"
 
 * Stop the run 6 us after done rises. The stop condition needs a number, so
 * the run first halts at done and then at the time computed from it.
@@ -61,6 +75,14 @@ meas tran hold_rise when v(hold)=half rise=1
 meas tran done_rise when v(done)=half rise=1
 let done_us = done_rise * 1e6
 echo "done_us = $&done_us"
+
+* compare the sense's peak after the first hold with its trip
+meas tran hi_peak_v max v(xdut.xstart.hi_s) from=$&hold_rise to=$&end_time
+let hi_trip = $hi_trip_text
+let release_margin = hi_trip / hi_peak_v
+echo "hi_trip_v = $&hi_trip"
+echo "hi_peak_v = $&hi_peak_v"
+echo "release_margin = $&release_margin"
 
 * time the last rise of supply_ok after its first
 meas tran supply_ok_rise when v(supply_ok)=half rise=1

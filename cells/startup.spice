@@ -10,10 +10,12 @@ xkick_n kick lo_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=
 xpull pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 11 uA at slow_cold, weak so that its overshoot cannot pump the Miller capacitor
 
 * high-current sense
-* an eighth of a bank unit into 330 kOhm trips near four times the nominal current, clear
-* of the loop's own current with 16 mV of offset at ff and 125 C
+* An eighth of a bank unit into 220 kOhm trips at 2.6 times the calibrated current
+* at ff, 1.62 V and 125 C, the lowest ratio of the corners. The loop's peak after
+* the release of hold with 16 mV of offset then reaches 0.55 of the trip, where
+* 330 kOhm gave 0.83 and restarted the calibration without end at 1.57 V.
 xs_hi hi_s pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=3 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ eighth unit
-xr_hi hi_s vss vss sky130_fd_pr__res_high_po w=0.35 l=337 $ 330 kOhm
+xr_hi hi_s vss vss sky130_fd_pr__res_high_po w=0.35 l=225 $ 220 kOhm
 xhi_n_p hi_n hi_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crowbar current while hi_s moves slowly
 xhi_n_n hi_n hi_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhi_n_p
 * hi for core_ok, a minimum inverter

@@ -153,7 +153,7 @@ On the 1 ms supply ramp at fast_hot the part calibrated once, at 1.666 V, but ke
 Residual read before the loop had settled
 -----------------------------------------
 
-The power-up bench with an offset injected read x - y 4 to 5 us after done and had no second window. When hold opens, VREF climbs back from its held level, about 1.20 V, to 1.228 V, and at slow_cold with -16 mV of offset x - y went from 0.18 mV at 5 us to 0.26 mV at 8 us, where it stays (offset_powerup at slow_cold, and a copy of its deck run to 60 us after done, not committed). The case came out when that bench was folded into the offset bench, whose second window failed the run by 0.13 mV. The offset bench now reads the residual 9 to 10 us after done and checks it against 14 to 15 us, for the seeded runs and the injected cases alike; the injected cases then leave 0.0006 to 0.842 mV at the three corners (CI run of 19a8edf). If you shorten the core loop's recovery from hold, you can move the windows back.
+The power-up bench with an offset injected read x - y 4 to 5 us after done and had no second window. When hold opens, VREF climbs back from its held level, about 1.20 V, to 1.228 V, and at slow_cold with -16 mV of offset x - y went from 0.18 mV at 5 us to 0.26 mV at 8 us, where it stays (offset_powerup at slow_cold, and a copy of its deck run to 60 us after done, not committed). The case came out when that bench was folded into the offset bench, whose second window failed the run by 0.13 mV. The offset bench then read the residual 9 to 10 us after done and checked it against 14 to 15 us. done now waits 12 cycles after the release of short (see "done before VREF had settled"), so the bench reads the residual 1 to 2 us after done and checks it against 5 to 6 us after done, 13 to 18 us after the release as before. If you shorten that wait, move the windows with it.
 
 Model off by 0.7 mV at -40 C
 ----------------------------
@@ -164,3 +164,23 @@ supply_ok rising before the logic supply
 ----------------------------------------
 
 At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V, and only then fell and rose again after the detector's trip. Probes of the start-up block showed all three inputs of supply_ok's NAND high at once, though a DC sweep of the block keeps det_hi and core_ok low up to the trip. Both detector stages carried a few nanoamperes against their 116 nA tails, so det_out floated and rode at 0.73 of vdd on coupling from the rising gates. In the current sense, hi fell before kick had risen, because kick carried the pull-down driver's gate to ground while hi_n's load rode with vdd, so core_ok, a NOR of the two, went high for a moment. At tt and slow_cold det_out stayed under det_n's threshold, which is why those corners passed. Three 0.1 pF capacitors now set the power-up levels: kick to vdd, and det_out and pg_out to ground. supply_ok then first rises 3.1 to 6.4 us after vdd passes 1.44 V at tt, slow_cold and fast_hot (row powerup_reset_held, CI run of 8d7cd86) and 2.1 to 6.4 us after at the eight crossings (``runs/crossings.md``), and the detector's hysteresis grows by about 5 mV (detector bench outside CI, revision 0ba8a6b's start-up block). If you shrink these capacitors or move kick's to ground, the early rise comes back.
+
+done before VREF had settled
+----------------------------
+
+At ss, 1.98 V and -40 C with +16 mV of pair offset, done rose at 64.5 us with VREF 74 mV under its final value, and VREF came within 2 mV only at 70.2 us. done was set on the edge that released short, while the loop was still climbing back from the level that hold had kept, 26 mV low. The power-up row took the later of done and the settling time, so it passed. The controller now waits 12 cycles in the closed loop on the final code before it raises done, and the powerup and offset benches print VREF at done less its final value. In the same case done now rises at 76.5 to 81.5 us with VREF within 0.078 mV of its final value (offset_powerup bench at that crossing, revision 0e3f2c1).
+
+supply_ok above half the supply below 0.65 V
+--------------------------------------------
+
+The reset row read supply_ok as it crossed 0.9 V, so it could not see supply_ok while the supply was below that. Read against half the supply at every sample, supply_ok followed the ramp at 0.58 of vdd from the start to 0.63 V at tt (reset_ns of -800 ns), because neither device of its buffer conducts there and coupling to vdd sets the output. A 0.1 pF capacitor on the macro's supply_ok now holds it at ground until the buffer drives, and supply_ok first stands above half the supply 3.1 to 6.4 us after the supply passes 1.44 V at tt, slow_cold and fast_hot (powerup bench, revision 0e3f2c1).
+
+Temperature points that alternated between neighbours
+-----------------------------------------------------
+
+In the CI run of 8d7cd86 the vref sweeps of fast_hot samples 5 and 15 gave VREF that alternated by up to 4.9 mV between neighbouring 15 C points, while x - y moved smoothly. Each point of a DC temperature sweep starts from the last point's solution, and with this loop's gain ngspice accepted solutions that sat millivolts apart. A fresh operating point at each temperature gave a smooth curve for the same samples, and a 20 us transient from it moved VREF by under a microvolt (revision a49c0a9 with the new bench, fast_hot samples 1 to 15). The vref bench now takes an operating point of its own at each temperature and a 20 us transient from it, reads VREF at the end, fails a point whose VREF still moves by more than 20 uV over the second half of that transient, and fails the run where a point lies more than 0.2 mV from a fifth-degree fit through all twelve. A cubic was tried first and failed a real curve, sample 4, whose VREF turns up by 1.5 mV above 110 C with leakage, by 0.25 mV.
+
+High-current edge inside the loop's release
+-------------------------------------------
+
+At ff, 1.62 V and 125 C the sense of core_ok's upper edge tripped at 1.77 times the calibrated current, and with +16 mV of offset the peak after the release of hold reached 0.82 of the trip. At a steady 1.57 V at fast_hot the same release tripped it, supply_ok fell and the calibration restarted every 34 us without end. The sense resistor is 220 kOhm instead of 330 kOhm, so the trip sits at 2.6 times the calibrated current there and the release peak at 0.55 of it. The offset_powerup bench now finds the trip's sense level on a second start-up block and prints the margin, 1.81 or more at 1.62 V, and calibrates once at a steady 1.57 V at every corner (offset_powerup bench, revision 0e3f2c1).
