@@ -44,14 +44,37 @@ xcsf sink_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, with the sink gat
 xmsink1 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref, works down to pg at 0.15 V
 xmsink2 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1
 
-* first stage load
-xmla drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current density of xm2, so VSG tracks it over supply and temperature
-xmlb drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xmla
+* first stage load and second stage, 1.5/2 units
+* The load has 3 units a side and the second stage 16, near the ratio of the two
+* sinks' current to a load's share of the tail after the DAC's 32 units. Equal
+* current density in one geometry keeps drain_b within 3 mV of drain_a from -40
+* to 125 C. A gap between them reaches x - y through the load's and the pair's
+* output conductance, which grows fivefold from cold to hot.
+xmla_1 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmla_2 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmla_3 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmlb_1 drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmlb_2 drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmlb_3 drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * second stage
-* wide devices in weak inversion give 4.5 uA a gm near 100 uS, which puts the pg pole above the loop's crossover
-xm2_1 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the stage
-xm2_2 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the stage
+* 24 um in weak inversion give 4.5 uA a gm near 100 uS, which puts the pg pole above the loop's crossover
+xm2_1 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_2 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_3 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_4 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_5 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_6 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_7 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_8 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_9 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_10 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_11 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_12 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_13 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_14 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_15 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2_16 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Miller compensation, opened by hold
 xcc drain_b miller sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, crossover near 1 MHz
@@ -63,10 +86,20 @@ xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.
 * While hold is high, drain_b is tied through 1 MOhm to a replica of its own closed-loop
 * level, so the preamplifier settles in under a cycle instead of slewing on the DAC's nanoamperes.
 xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1, the same geometry so that narrow-width effects cancel
-* xmrep is wider than xm2_1 because it sits at a VSD of about 0.5 V while xm2
-* sits near 1.1 V. At 12 um the replica was 7 to 10 mV under drain_b's
-* closed-loop level, which biased every held comparison by half a code.
-xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=2 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ meets drain_b's closed-loop level within 3 mV at every corner
+* The replica PMOS carries one sink's current in 9 units of the second stage's
+* geometry, one more than half the stage, because it sits at a VSD of about
+* 0.5 V while xm2 sits near 1.1 V. With half the stage's width the replica was
+* 7 to 10 mV under drain_b's closed-loop level, which biased every held
+* comparison by half a code. With 9 units it is within 3 mV at every corner.
+xmrep_1 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_2 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_3 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_4 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_5 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_6 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_7 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_8 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrep_9 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm sets the preamplifier's gain and its settling in hold
 xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, carries only the microamperes of the 1 MOhm tie
 xsw_rh_n drain_b hold rh_end vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsw_rh_p
@@ -198,9 +231,9 @@ xst5_a drain_a trim5 t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=
 xst5_b drain_b trim5_n t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * centring unit, one unit always into drain_a
-* It moves the code grid by half a step, so that with no mismatch the null sits
-* 0.26 to 0.43 of a step from a decision at the three corners instead of 0.07 at
-* fast_hot, where the supply at which the part calibrated picked the code.
+* It moves the code grid by half a step. With no mismatch the null then sits
+* 0.27 to 0.32 of a step from a decision at the three corners, so the supply at
+* which the part calibrates does not pick the code.
 xmtc_1 drain_a trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half step, two units in series, to drain_a while hold is high

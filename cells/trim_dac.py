@@ -40,9 +40,9 @@ def section():
 
     # Centring unit, always on
     lines.append("\n* centring unit, one unit always into drain_a\n")
-    lines.append("* It moves the code grid by half a step, so that with no mismatch the null sits\n")
-    lines.append("* 0.26 to 0.43 of a step from a decision at the three corners instead of 0.07 at\n")
-    lines.append("* fast_hot, where the supply at which the part calibrated picked the code.\n")
+    lines.append("* It moves the code grid by half a step. With no mismatch the null then sits\n")
+    lines.append("* 0.27 to 0.32 of a step from a decision at the three corners, so the supply at\n")
+    lines.append("* which the part calibrates does not pick the code.\n")
     lines.append(f"xmtc_1 drain_a trim_gate vdd vdd {UNIT}\n")
 
     # Half-step cell, two units in series
