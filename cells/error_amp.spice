@@ -49,7 +49,7 @@ xmsink2 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32
 * sinks' current to a load's share of the tail after the DAC's 32 units. Equal
 * current density in one geometry keeps drain_b within 3 mV of drain_a from -40
 * to 125 C. A gap between them reaches x - y through the load's and the pair's
-* output conductance, which grows fivefold from cold to hot.
+* output conductance, which grows by up to five times from -40 to 125 C.
 xmla_1 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmla_2 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmla_3 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58

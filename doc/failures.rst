@@ -164,3 +164,12 @@ supply_ok rising before the logic supply
 ----------------------------------------
 
 At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V, and only then fell and rose again after the detector's trip. Probes of the start-up block showed all three inputs of supply_ok's NAND high at once, though a DC sweep of the block keeps det_hi and core_ok low up to the trip. Both detector stages carried a few nanoamperes against their 116 nA tails, so det_out floated and rode at 0.73 of vdd on coupling from the rising gates. In the current sense, hi fell before kick had risen, because kick carried the pull-down driver's gate to ground while hi_n's load rode with vdd, so core_ok, a NOR of the two, went high for a moment. At tt and slow_cold det_out stayed under det_n's threshold, which is why those corners passed. Three 0.1 pF capacitors now set the power-up levels: kick to vdd, and det_out and pg_out to ground. supply_ok then first rises 3.1 to 6.4 us after vdd passes 1.44 V at tt, slow_cold and fast_hot (row powerup_reset_held, CI run of 8d7cd86) and 2.1 to 6.4 us after at the eight crossings (``runs/crossings.md``), and the detector's hysteresis grows by about 5 mV (detector bench outside CI, revision 0ba8a6b's start-up block). If you shrink these capacitors or move kick's to ground, the early rise comes back.
+
+Amplifier drift at mid code
+---------------------------
+
+With the code held at mid code (trim 100000, hold and short low) and the loop closed, x - y moved by 0.104 mV at typical, 0.084 mV at slow_cold and 0.190 mV at fast_hot from -40 to 125 C, and by 0.66 mV at fs, 1.62 V and 125 C with res and cap low (drift bench on the cells of revision a49c0a9, extracted core). After the calibration at 27 C, VREF carries that drift times the core's gain of about 10. Probes of the operating point showed drain_b 27 to 42 mV under drain_a. The two 12 um halves of the second stage ran at 1.4 to 1.55 times the current density of the 6 um diode load, whose current is half the tail less the DAC's 32 units. The gap reaches x - y through the output conductance of the pair and of the load, whose conductance grows by up to five times from -40 to 125 C. It gave about two thirds of the -0.5 mV level of x - y and nearly all of its drift. The rest of the level, -0.17 to -0.23 mV, comes from the half-step cell, which feeds drain_b while the loop is closed, and it drifts by 0.02 to 0.05 mV. The load, the second stage and the hold-mode replica are now built from one 1.5/2 unit, with 3 units a side for the load, 16 for the second stage and 9 for the replica. drain_b then stays within 3 mV of drain_a at the three corners, and the drift is 0.044, 0.060 and 0.062 mV (drift bench, revision 0ec5a06).
+
+At fs, 1.62 V and 125 C the drift is still 0.35 mV (0.076 mV at ff with the same supply and temperature). There the inputs sit at 0.55 V and the tail's drain at 0.107 V, so the tail carries 14% less than xmref while the sinks carry xmref's current, and drain_b falls 7.6 mV under drain_a at 125 C. A tail, reference and sinks of 32/4 low-threshold devices keep 93% of the current there and brought that crossing to 0.16 mV, but they also moved the drift at typical to 0.061 mV with the same unit ratio (an op at each temperature on a copy of the cell, not committed), so they are not built. The tail does not limit PSRR at ff, 1.62 V and 125 C with res and cap low. Its drain moves by 7 mV/V, and tail families from 8/4 standard to 32/4 low-threshold devices moved the figure by less than 1 dB (psrr bench, copies of the cell not committed). The new units raised it from 43.4 dB (revision a49c0a9) to 46.8 dB (revision 0ec5a06).
+
+A fresh op of the whole macro with the new units lands on the zero-current state at typical and -40 C, and on another state with VREF at 1.13 V at -25 C. The drift bench therefore powers the macro up at each temperature with the code held, reads x - y 45 to 50 us and 55 to 60 us into the run, and fails the run where the two readings differ by more than 2 uV or where core_ok or supply_ok falls.
