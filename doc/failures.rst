@@ -184,3 +184,12 @@ High-current edge inside the loop's release
 -------------------------------------------
 
 At ff, 1.62 V and 125 C the sense of core_ok's upper edge tripped at 1.77 times the calibrated current, and with +16 mV of offset the peak after the release of hold reached 0.82 of the trip. At a steady 1.57 V at fast_hot the same release tripped it, supply_ok fell and the calibration restarted every 34 us without end. The sense resistor is 220 kOhm instead of 330 kOhm, so the trip sits at 2.6 times the calibrated current there and the release peak at 0.55 of it. The offset_powerup bench now finds the trip's sense level on a second start-up block and prints the margin, 1.81 or more at 1.62 V, and calibrates once at a steady 1.57 V at every corner (offset_powerup bench, revision 0e3f2c1).
+
+Amplifier drift at mid code
+---------------------------
+
+With the code held at mid code (trim 100000, hold and short low) and the loop closed, x - y moved by 0.104 mV at typical, 0.084 mV at slow_cold and 0.190 mV at fast_hot from -40 to 125 C, and by 0.66 mV at fs, 1.62 V and 125 C with res and cap low (drift bench on the cells of revision a49c0a9, extracted core). After the calibration at 27 C, VREF carries that drift times the core's gain of about 10. Probes of the operating point showed drain_b 27 to 42 mV under drain_a. The two 12 um halves of the second stage ran at 1.4 to 1.55 times the current density of the 6 um diode load, whose current is half the tail less the DAC's 32 units. The gap reaches x - y through the output conductance of the pair and of the load, whose conductance grows by up to five times from -40 to 125 C. It gave about two thirds of the -0.5 mV level of x - y and nearly all of its drift. The rest of the level, -0.17 to -0.23 mV, comes from the half-step cell, which feeds drain_b while the loop is closed, and it drifts by 0.02 to 0.05 mV. The load, the second stage and the hold-mode replica are now built from one 1.5/2 unit, with 3 units a side for the load, 16 for the second stage and 9 for the replica. drain_b then stays within 3 mV of drain_a at the three corners, and the drift is 0.044, 0.060 and 0.062 mV (drift bench, revision 0ec5a06).
+
+At fs, 1.62 V and 125 C the drift is still 0.35 mV (0.076 mV at ff with the same supply and temperature). There the inputs sit at 0.55 V and the tail's drain at 0.107 V, so the tail carries 14% less than xmref while the sinks carry xmref's current, and drain_b falls 7.6 mV under drain_a at 125 C. A tail, reference and sinks of 32/4 low-threshold devices keep 93% of the current there and brought that crossing to 0.16 mV, but they also moved the drift at typical to 0.061 mV with the same unit ratio (an op at each temperature on a copy of the cell, not committed), so they are not built. The tail does not limit PSRR at ff, 1.62 V and 125 C with res and cap low. Its drain moves by 7 mV/V, and tail families from 8/4 standard to 32/4 low-threshold devices moved the figure by less than 1 dB (psrr bench, copies of the cell not committed). The new units raised it from 43.4 dB (revision a49c0a9) to 46.8 dB (revision 0ec5a06).
+
+A fresh op of the whole macro with the new units lands on the zero-current state at typical and -40 C, and on another state with VREF at 1.13 V at -25 C. The drift bench therefore powers the macro up at each temperature with the code held, reads x - y 45 to 50 us and 55 to 60 us into the run, and fails the run where the two readings differ by more than 2 uV or where core_ok or supply_ok falls.
