@@ -168,12 +168,12 @@ At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V
 done before VREF had settled
 ----------------------------
 
-At ss, 1.98 V and -40 C with +16 mV of pair offset, done rose at 64.5 us with VREF 74 mV under its final value, and VREF came within 2 mV only at 70.2 us. done was set on the edge that released short, while the loop was still climbing back from the level that hold had kept, 26 mV low. The power-up row took the later of done and the settling time, so it passed. The controller now waits 12 cycles in the closed loop on the final code before it raises done, and the powerup and offset benches print VREF at done less its final value. In the same case done now rises at 76.5 to 81.5 us with VREF within 0.078 mV of its final value (offset_powerup bench at that crossing, revision 0e3f2c1).
+At ss, 1.98 V and -40 C with +16 mV of pair offset, done rose at 64.5 us with VREF 74 mV under its final value, and VREF came within 2 mV only at 70.2 us. done was set on the edge that released short, while the loop was still climbing back from the level that hold had kept, 26 mV low. The power-up row took the later of done and the settling time, so it passed. The controller now waits 12 cycles in the closed loop on the final code before it raises done, and the powerup and offset benches print VREF at done less its final value. In the same case done now rises at 76.5 to 81.5 us with VREF within 0.078 mV of its final value (offset_powerup bench at that crossing, revision 21fa261).
 
 supply_ok above half the supply below 0.65 V
 --------------------------------------------
 
-The reset row read supply_ok as it crossed 0.9 V, so it could not see supply_ok while the supply was below that. Read against half the supply at every sample, supply_ok followed the ramp at 0.58 of vdd from the start to 0.63 V at tt (reset_ns of -800 ns), because neither device of its buffer conducts there and coupling to vdd sets the output. A 0.1 pF capacitor on the macro's supply_ok now holds it at ground until the buffer drives, and supply_ok first stands above half the supply 3.1 to 6.4 us after the supply passes 1.44 V at tt, slow_cold and fast_hot (powerup bench, revision 0e3f2c1).
+The reset row read supply_ok as it crossed 0.9 V, so it could not see supply_ok while the supply was below that. Read against half the supply at every sample, supply_ok followed the ramp at 0.58 of vdd from the start to 0.63 V at tt (reset_ns of -800 ns), because neither device of its buffer conducts there and coupling to vdd sets the output. A 0.1 pF capacitor on the macro's supply_ok now holds it at ground until the buffer drives, and supply_ok first stands above half the supply 3.1 to 6.4 us after the supply passes 1.44 V at tt, slow_cold and fast_hot (powerup bench, revision d698774).
 
 Temperature points that alternated between neighbours
 -----------------------------------------------------
@@ -183,7 +183,7 @@ In the CI run of 8d7cd86 the vref sweeps of fast_hot samples 5 and 15 gave VREF 
 High-current edge inside the loop's release
 -------------------------------------------
 
-At ff, 1.62 V and 125 C the sense of core_ok's upper edge tripped at 1.77 times the calibrated current, and with +16 mV of offset the peak after the release of hold reached 0.82 of the trip. At a steady 1.57 V at fast_hot the same release tripped it, supply_ok fell and the calibration restarted every 34 us without end. The sense resistor is 220 kOhm instead of 330 kOhm, so the trip sits at 2.6 times the calibrated current there and the release peak at 0.55 of it. The offset_powerup bench now finds the trip's sense level on a second start-up block and prints the margin, 1.81 or more at 1.62 V, and calibrates once at a steady 1.57 V at every corner (offset_powerup bench, revision 0e3f2c1).
+At ff, 1.62 V and 125 C the sense of core_ok's upper edge tripped at 1.77 times the calibrated current, and with +16 mV of offset the peak after the release of hold reached 0.82 of the trip. At a steady 1.57 V at fast_hot the same release tripped it, supply_ok fell and the calibration restarted every 34 us without end. The sense resistor is 220 kOhm instead of 330 kOhm, so the trip sits at 2.6 times the calibrated current there and the release peak at 0.55 of it. The offset_powerup bench now finds the trip's sense level on a second start-up block and prints the margin, 1.81 or more at 1.62 V, and calibrates once at a steady 1.57 V at every corner (offset_powerup bench, revision 4b05f1c).
 
 Amplifier drift at mid code
 ---------------------------
