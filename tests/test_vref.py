@@ -140,6 +140,15 @@ def test_points_take_the_last_sample_and_the_settling(bench):
     assert table[:, 5] == pytest.approx(0.5e-3, abs=1e-9)
 
 
+def test_long_point_settles_over_its_own_second_half(bench):
+    for temp in vref.TEMPERATURES:
+        write_point(bench, temp, lambda time: 1.2 + 1e-3 * time / 60e-6, length=60e-6)
+    vref.write_points(bench, bench / "vref.data")
+    table = np.loadtxt(bench / "vref.data", skiprows=1)
+    assert table[:, 1] == pytest.approx(1.201, abs=1e-9)
+    assert table[:, 5] == pytest.approx(0.5e-3, abs=1e-9)
+
+
 def test_points_missing_temperature_fails(bench):
     for temp in vref.TEMPERATURES[:-1]:
         write_point(bench, temp, lambda time: np.full(time.size, 1.2))
