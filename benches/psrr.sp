@@ -11,8 +11,9 @@ vhi hi 0 {vdd}
 * macro
 xdut vdd 0 vref ib1 ib2 lo lo lo lo lo hi lo lo lo supply_ok core_ok cmp junctionref_analog
 
-* loads
+* loads, and a test current into VREF for its output impedance
 cl vref 0 10p
+itest 0 vref dc 0 ac 0
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -47,6 +48,15 @@ ac lin 1 10 10
 let gain = mag(v(vref))
 let psrr_db = -20 * log10(gain)
 echo "psrr_db = $&psrr_db"
+
+* take VREF's output impedance at 10 Hz with the supply quiet
+alter @vsup[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 1 10 10
+let zout_kohm = mag(v(vref)) / 1e3
+echo "zout_kohm = $&zout_kohm"
+alter @itest[acmag] = 0
+alter @vsup[acmag] = 1
 
 * sweep the supply gain for the datasheet
 ac dec 10 1 100meg
