@@ -56,9 +56,11 @@ meas dc hi_trip_v find v(xwindow.hi_s) when v(xwindow.hi_n)=half_window rise=1
 set hi_trip_text = "$&hi_trip_v"
 
 * Stop the run 6 us after done rises. The stop condition needs a number, so
-* the run first halts at done and then at the time computed from it.
+* the run first halts at done and then at the time computed from it. The
+* clock's edges set the step where it matters, and a 100 ns step limit left
+* every figure as a 20 ns one did at tt.
 stop when v(done) > 0.9
-tran 20n 200u
+tran 100n 200u
 let half = v(vdd)[length(v(vdd))-1]/2
 let done_time = time[length(time)-1]
 if done_time > 199u

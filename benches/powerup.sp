@@ -31,7 +31,7 @@ xl2 ib2_load ib2_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 .save v(vdd) v(vref) v(done) v(supply_ok) v(core_ok) v(hold) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + i(vsup) i(vm1) i(vm2) v(xdut.pg)
 .control
-tran 20n 150u
+tran 100n 150u
 
 * measure the figures after calibration
 let idd = -i(vsup)

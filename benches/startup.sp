@@ -76,7 +76,9 @@ set num_threads=1
 *@ alter
 
 * Run past the 100 us limit, so that a state never left reads as a bound above it
-tran 10n 105u 0 20n
+* A 250 ns step limit moved every start-up time by under 0.05 us from a 20 ns one
+* at tt, for half the time.
+tran 10n 105u 0 250n
 
 * read pg just before the clamps let go
 meas tran pg_zero_held_v find v(xzero.pg) at=1.19u

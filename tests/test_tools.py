@@ -256,8 +256,8 @@ def test_ramp_deck_converts_the_powerup_deck():
 
 def test_ramp_deck_fails_on_a_changed_powerup_deck(tmp_path):
     powerup = (REPOSITORY / "benches" / "powerup.sp").read_text()
-    with pytest.raises(ramp_deck.DeckError, match="tran 20n 150u"):
-        ramp_deck.convert(powerup.replace("tran 20n 150u", "tran 20n 200u"))
+    with pytest.raises(ramp_deck.DeckError, match="tran 100n 150u"):
+        ramp_deck.convert(powerup.replace("tran 100n 150u", "tran 100n 200u"))
     with pytest.raises(ramp_deck.DeckError, match="occurs 4 times"):
         ramp_deck.convert(powerup + "* from=140u to=150u\n")
     garbled = tmp_path / "garbled.sp"

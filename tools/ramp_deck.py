@@ -12,7 +12,7 @@ PROGRAM = "ramp_deck"
 EDITS = [
     ("junctionref power-up from a 1 us supply ramp", "junctionref power-up from a 1 ms supply ramp", 1),
     ("vsup vdd 0 pwl(0 0 1u {vdd})", "vsup vdd 0 pwl(0 0 1m {vdd})", 1),
-    ("tran 20n 150u", "tran 20n 1.2m", 1),
+    ("tran 100n 150u", "tran 100n 1.2m", 1),
     ("from=140u to=150u", "from=1.19m to=1.2m", 3),
     ("wrdata powerup.data", "wrdata ramp_1ms.data", 1),
 ]
