@@ -248,7 +248,7 @@ def test_ramp_deck_converts_the_powerup_deck():
     powerup = (REPOSITORY / "benches" / "powerup.sp").read_text()
     ramp = ramp_deck.convert(powerup)
     assert "vsup vdd 0 pwl(0 0 1m {vdd})" in ramp
-    assert "tran 20n 1.2m" in ramp
+    assert "tran 100n 1.2m" in ramp
     assert ramp.count("from=1.19m to=1.2m") == 3
     assert "wrdata ramp_1ms.data" in ramp
     assert "1u {vdd}" not in ramp and "150u" not in ramp
