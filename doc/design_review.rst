@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading and calculation, with concre
      - On a 1 ms ramp at slow_cold the search runs between 1.53 and 1.57 V, where the amplifier's headroom is gone.
      - serious
      - Calibration was measured outside CI to work down to 1.40 V at slow_cold and fast_hot (residual 0.31 and 0.28 mV, mid code, no mismatch, controller reset from the bench, schematic, revision e105def) and to fail at 1.35 V. The detector's falling trip is at least 1.4974 V over 20 seeds (CI run of 19a8edf), and the 1 ms ramp calibrates once, at 1.62 V or more (``runs/ramp_1ms.txt``). That floor was not measured with an offset injected.
-     - trip_fall_seeds (falling trip at least 1.45 V over 20 seeds); detector_fall_floor; ``make ramp-1ms`` in ``runs/ramp_1ms.txt``
+     - trip_fall_seeds (falling trip at least 1.45 V over 20 seeds); detector_fall_floor; offset_powerup_low_supply_done and offset_powerup_low_supply_residual (a steady 1.57 V with +16 and -16 mV, every corner); ``make ramp-1ms`` in ``runs/ramp_1ms.txt``. The 1.40 V floor itself rests on runs that were not committed, and no committed bench calibrates below 1.57 V.
    * - R3
      - A positive offset of 9 mV raises the VREF-referred threshold to 1.62 V, so supply_ok never rises and the part never calibrates.
      - serious
@@ -166,7 +166,7 @@ The first circuit was read again with its netlists, and run outside CI at more c
      - The 1 ms ramp at fast_hot calibrated at 1.666 V and kept code 31 where the 1 us ramp kept code 30, so VREF ended 7.3 mV from the 1 us result against 2 mV. With no mismatch the held comparison between those two codes fell 0.07 of a step from zero, so the supply at which the part calibrated picked the code.
      - serious
      - One DAC unit always feeds drain_a and moves the code grid by half a step, which puts the nominal part 0.26 of a step or more from a decision at the three corners. A part with mismatch whose null sits on a decision can still take either neighbour; that is written in ``doc/failures.rst``.
-     - ``make ramp-1ms`` in ``runs/ramp_1ms.txt`` (same code and VREF at tt, slow_cold and fast_hot, revision 7717afd); the trim bench's held nulls around the decision (a copy that prints codes 28 to 34, run once at the three corners, not committed)
+     - ``make ramp-1ms`` in ``runs/ramp_1ms.txt``, which records the code and VREF of the 1 ms ramp beside the 1 us one at tt, slow_cold and fast_hot. The held nulls around the decision were read on a copy of the trim bench that was not committed, so no committed bench shows them.
    * - C15
      - The start-up block and the comparator were simulated with junction areas but no wire estimates, which the specification asks of every schematic, and in the whole circuit supply_ok rose at 0.5 us of the 1 us ramp at tt, before the logic supply was valid.
      - minor
@@ -256,7 +256,7 @@ The amplifier's bias scheme (tail mirror on the bank's PTAT line with a VGS/R fl
      - At 125 C and 1.62 V with the resistor sheet 15% low the tail node sits at 0.11 to 0.13 V against a VDSsat of about 0.115 V, so at fs the tail carries 0.87 of its mirror ratio. With the inputs 0.1 V lower, at the 0.45 V that the specification allows hot, it carries 0.57 and the pair's gm falls by a third.
      - serious
      - Not built. The input common mode can be raised by taking the pair's gates from equal taps up the copies of R2 under branches a and b. The rows met at fast_hot and the crossings at 125 C (including fs) show how near the edge the present core sits.
-     - ``runs/crossings.md`` (slow_hot, fast_hot_low, fs_hot_low); open in ``signoff/pending``
+     - ``runs/crossings.md`` (slow_hot, fast_hot_low, fs_hot_low, including psrr); the drift bench at the three corners (amplifier_drift), whose figure at fs, 1.62 V and 125 C (0.35 mV against 0.044 to 0.062 mV at the corners) shows the tail's edge; open in ``signoff/pending``
    * - A2
      - The mid-code trim current takes about a quarter of each side's current out of the load, and with A1 the second stage's ratio to the tail grows hot, so x - y drifts by 1.1 mV at fs and 0.5 mV at typical from -40 to 125 C. After a calibration at 27 C that tilts VREF by up to 10.7 mV at fs. The box tempco estimated from this is 21 to 27 ppm/C, inside the limit.
      - minor
