@@ -59,16 +59,22 @@ xmzs_17 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.2
 xmzs_18 zs zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 66 nA for the eight reference units, so the ends clear 16 mV at every corner
 
-* output mirror, low-voltage cascode with n = 1
+* output mirror, low-voltage cascode
+* Mirror and cascode devices are one 16/2 unit, in moderate inversion up to the
+* 7.7 uA that the bank gives at 125 C, so VDSsat stays under 0.13 V. The bias
+* device runs at half the current with a W/L twelve times smaller at equal
+* current, n near 2.5 in the square law. That puts the mirror drains at 0.14 to
+* 0.25 V, 75 to 130 mV over VDSsat from -40 to 125 C, and leaves the cascode
+* 0.1 V or more at a pin voltage of 0.35 V.
 xpin nin pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA input
 xpcb vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.5 uA for the cascode bias
-xn5 vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L an eighth at half the current, so VGS is VT + 2 Vov
-xn3 nin vb nm vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cascode
-xn4 nm nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, Vov near 0.2 V
-xn1a na nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 1, matched to xn4
-xn2a ibias1 vb na vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 1 cascode
-xn1b nb nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 2, matched to xn4
-xn2b ibias2 vb nb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output 2 cascode
+xn5 vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode bias
+xn3 nin vb nm vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input cascode
+xn4 nm nin vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input
+xn1a na nin vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output 1, matched to xn4
+xn2a ibias1 vb na vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output 1 cascode
+xn1b nb nin vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output 2, matched to xn4
+xn2b ibias2 vb nb vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output 2 cascode
 
 * wire estimates
 cw_pg pg vss 40f
