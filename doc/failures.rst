@@ -164,3 +164,15 @@ supply_ok rising before the logic supply
 ----------------------------------------
 
 At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V, and only then fell and rose again after the detector's trip. Probes of the start-up block showed all three inputs of supply_ok's NAND high at once, though a DC sweep of the block keeps det_hi and core_ok low up to the trip. Both detector stages carried a few nanoamperes against their 116 nA tails, so det_out floated and rode at 0.73 of vdd on coupling from the rising gates. In the current sense, hi fell before kick had risen, because kick carried the pull-down driver's gate to ground while hi_n's load rode with vdd, so core_ok, a NOR of the two, went high for a moment. At tt and slow_cold det_out stayed under det_n's threshold, which is why those corners passed. Three 0.1 pF capacitors now set the power-up levels: kick to vdd, and det_out and pg_out to ground. supply_ok then first rises 3.1 to 6.4 us after vdd passes 1.44 V at tt, slow_cold and fast_hot (row powerup_reset_held, CI run of 8d7cd86) and 2.1 to 6.4 us after at the eight crossings (``runs/crossings.md``), and the detector's hysteresis grows by about 5 mV (detector bench outside CI, revision 0ba8a6b's start-up block). If you shrink these capacitors or move kick's to ground, the early rise comes back.
+
+Bias outputs out of compliance at 125 C
+---------------------------------------
+
+At ff and fs, 1.62 V and 125 C each bias output pin sits at 0.40 V in the 4/2 PMOS load of the benches, and the output current was 4.9% under its value at a pin voltage of 1 V. The compliance bench, which ramps each pin from 0 to vdd, gave a largest change above 0.35 V of 1.1% at tt, 8.5% at fast_hot and 8.7% at fs, 1.62 V, 125 C (schematic cells of a49c0a9). The 4/4 mirror devices carried the bank's 7.6 uA at an overdrive near 0.34 V, and the n = 1 bias put their drains at VDSsat, so the cascodes' body effect pushed them into triode. The mirror and cascode devices are now 16/2 and the bias device 1/3, which leaves the mirror drains 75 to 130 mV over VDSsat. The largest change is then 0.12% at tt, 0.14% at slow_cold, 0.19% at fast_hot and at most 0.22% at five crossings at 1.62 V (compliance bench, revision bd6ac71, no mismatch samples). Under signoff a DC sweep of the macro costs a whole operating point at every step, so the bench ramps the pins over 1 ms instead. The ramp matched a 5 mV DC sweep within 0.16 nA at tt.
+
+Supply rejection lost to the copies of R2
+-----------------------------------------
+
+DC PSRR was 43.4 dB at ff, 1.62 V and 125 C with res and cap low, against 56 to 62 dB at the three corners (psrr bench, a49c0a9). The 0.35 um copies of R2 under branches a and b measured 95.9 kOhm against R2's 91.3 kOhm at that corner, because a narrow strip follows the poly width of the ff corner and its contact head is a smaller share of it. Branches a and b therefore sat 34 mV above VREF, and at a VSD near 0.35 V their output conductance was 29% higher than that of branch c, which tilted Ic against Ib as vdd moved. The amplifier's tail was checked and was not the cause there (VDS 0.145 V against a VDSsat of 0.115 V). The copies are now built of R2's own unit segments, the three bank drains agree within 1.2 mV at every corner and crossing run, and the psrr bench gives 57.4 dB at that crossing (revision bd6ac71).
+
+What is left is the amplifier's own supply error. x - y moves by -98 uV/V at tt and -167 uV/V at fast_hot, mostly because the second-stage sinks see amp_out follow vdd. The narrow copies had been cancelling part of it, so the psrr bench now gives 60.3 dB at tt (62.1 before), 57.3 dB at slow_cold (56.1), 55.6 dB at fast_hot (59.0) and 46.3 dB at fs, 1.62 V, 125 C (54.2). At that last crossing the largest single share comes from the trim reference units of the amplifier, which sit at a VSD of 79 mV, under their VDSsat of 90 mV.
