@@ -168,7 +168,7 @@ At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V
 Bias outputs out of compliance at 125 C
 ---------------------------------------
 
-At ff and fs, 1.62 V and 125 C each bias output pin sits at 0.40 V in the 4/2 PMOS load of the benches, and the output current was 4.9% under its value at a pin voltage of 1 V. The compliance bench, which ramps each pin from 0 to vdd, gave a largest change above 0.35 V of 1.1% at tt, 8.5% at fast_hot and 8.7% at fs, 1.62 V, 125 C (schematic cells of a49c0a9). The 4/4 mirror devices carried the bank's 7.6 uA at an overdrive near 0.34 V, and the n = 1 bias put their drains at VDSsat, so the cascodes' body effect pushed them into triode. The mirror and cascode devices are now 16/2 and the bias device 1/3, which leaves the mirror drains 75 to 130 mV over VDSsat. The largest change is then 0.12% at tt, 0.14% at slow_cold, 0.19% at fast_hot and at most 0.22% at five crossings at 1.62 V (compliance bench, revision bd6ac71, no mismatch samples). Under signoff a DC sweep of the macro costs a whole operating point at every step, so the bench ramps the pins over 1 ms instead. The ramp matched a 5 mV DC sweep within 0.16 nA at tt.
+At ff and fs, 1.62 V and 125 C each bias output pin sits at 0.40 V in the 4/2 PMOS load of the benches, and the output current was 4.9% under its value at a pin voltage of 1 V. The compliance bench, which ramps each pin from 0 to vdd, gave a largest change above 0.35 V of 1.1% at tt, 8.5% at fast_hot and 8.7% at fs, 1.62 V, 125 C (schematic cells of a49c0a9). The 4/4 mirror devices carried the bank's 7.6 uA at an overdrive near 0.34 V, and the n = 1 bias put their drains at VDSsat, so the cascodes' body effect pushed them into triode. The mirror and cascode devices are now 16/2 and the bias device 1/3, which leaves the mirror drains 75 to 130 mV over VDSsat. The largest change is then 0.12% at tt, 0.14% at slow_cold, 0.19% at fast_hot and at most 0.22% at five crossings at 1.62 V (compliance bench, revision bd6ac71, no mismatch samples). Under signoff a DC sweep of the macro costs a whole operating point at every step, so the bench ramps the pins over 1 ms instead. The ramp matched a 5 mV DC sweep within 0.16 nA at tt (cells of a49c0a9).
 
 Supply rejection lost to the copies of R2
 -----------------------------------------
