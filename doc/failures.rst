@@ -193,3 +193,15 @@ With the code held at mid code (trim 100000, hold and short low) and the loop cl
 At fs, 1.62 V and 125 C the drift is still 0.35 mV (0.076 mV at ff with the same supply and temperature). There the inputs sit at 0.55 V and the tail's drain at 0.107 V, so the tail carries 14% less than xmref while the sinks carry xmref's current, and drain_b falls 7.6 mV under drain_a at 125 C. A tail, reference and sinks of 32/4 low-threshold devices keep 93% of the current there and brought that crossing to 0.16 mV, but they also moved the drift at typical to 0.061 mV with the same unit ratio (an op at each temperature on a copy of the cell, not committed), so they are not built. The tail does not limit PSRR at ff, 1.62 V and 125 C with res and cap low. Its drain moves by 7 mV/V, and tail families from 8/4 standard to 32/4 low-threshold devices moved the figure by less than 1 dB (psrr bench, copies of the cell not committed). The new units raised it from 43.4 dB (revision a49c0a9) to 46.8 dB (revision 0ec5a06).
 
 A fresh op of the whole macro with the new units lands on the zero-current state at typical and -40 C, and on another state with VREF at 1.13 V at -25 C. The drift bench therefore powers the macro up at each temperature with the code held, reads x - y 45 to 50 us and 55 to 60 us into the run, and fails the run where the two readings differ by more than 2 uV or where core_ok or supply_ok falls.
+
+Bias outputs out of compliance at 125 C
+---------------------------------------
+
+At ff and fs, 1.62 V and 125 C each bias output pin sits at 0.40 V in the 4/2 PMOS load of the benches, and the output current was 4.9% under its value at a pin voltage of 1 V. The compliance bench, which ramps each pin from 0 to vdd, gave a largest change above 0.35 V of 1.1% at tt, 8.5% at fast_hot and 8.7% at fs, 1.62 V, 125 C (schematic cells of a49c0a9). The 4/4 mirror devices carried the bank's 7.6 uA at an overdrive near 0.34 V, and the n = 1 bias put their drains at VDSsat, so the cascodes' body effect pushed them into triode. The mirror and cascode devices are now 16/2 and the bias device 1/3, which leaves the mirror drains 75 to 130 mV over VDSsat. The largest change is then 0.12% at tt, 0.14% at slow_cold, 0.19% at fast_hot and at most 0.22% at five crossings at 1.62 V (compliance bench, revision bd6ac71, no mismatch samples). Under signoff a DC sweep of the macro costs a whole operating point at every step, so the bench ramps the pins over 1 ms instead. The ramp matched a 5 mV DC sweep within 0.16 nA at tt (cells of a49c0a9).
+
+Supply rejection lost to the copies of R2
+-----------------------------------------
+
+DC PSRR was 43.4 dB at ff, 1.62 V and 125 C with res and cap low, against 56 to 62 dB at the three corners (psrr bench, a49c0a9). The 0.35 um copies of R2 under branches a and b measured 95.9 kOhm against R2's 91.3 kOhm at that corner, because a narrow strip follows the poly width of the ff corner and its contact head is a smaller share of it. Branches a and b therefore sat 34 mV above VREF, and at a VSD near 0.35 V their output conductance was 29% higher than that of branch c, which tilted Ic against Ib as vdd moved. The amplifier's tail was checked and was not the cause there (VDS 0.145 V against a VDSsat of 0.115 V). The copies are now built of R2's own unit segments, the three bank drains agree within 1.2 mV at every corner and crossing run, and the psrr bench gives 57.4 dB at that crossing (revision bd6ac71). Each copy now has R2's area of poly, about 2,400 um2, and its capacitance delays the bank current into x and y. The core loop's phase margin fell by about 7 degrees, from 77.4 to 70.7 degrees at tt, and the loop bench gives 69.4 to 72.2 degrees at the three corners and 66.8 degrees at fs, 1.62 V, 125 C, the lowest of five crossings (revision bd6ac71).
+
+What is left is the amplifier's own supply error. x - y moves by -98 uV/V at tt and -167 uV/V at fast_hot, mostly because the second-stage sinks see amp_out follow vdd. The narrow copies had been cancelling part of it, so the psrr bench now gives 60.3 dB at tt (62.1 before), 57.3 dB at slow_cold (56.1), 55.6 dB at fast_hot (59.0) and 46.3 dB at fs, 1.62 V, 125 C (54.2). At that last crossing the largest single share comes from the trim reference units of the amplifier, which sit at a VSD of 79 mV, under their VDSsat of 90 mV.
