@@ -21,6 +21,8 @@ BENCHES = [
     ("error_amp", "trim"),
     ("startup", "startup"),
     ("bias", "followers"),
+    ("bias", "compliance"),
+    ("error_amp", "drift"),
     ("whole circuit with the comparator", "powerup"),
     ("analog macro at mid code", "psrr"),
 ]
