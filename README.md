@@ -1,6 +1,6 @@
 # junctionref
 
-junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain of about 10 (the offset-to-VREF gain row of the results), so this calibration, not a fuse trim at test, sets the accuracy of the part.
+junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain of about 10 (the model bench's offset_gain, printed in `runs/signoff_table.md`), so this calibration, not a fuse trim at test, sets the accuracy of the part.
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices. The controller is synthesisable SystemVerilog, and in the whole-circuit benches it runs against the transistors through ngspice's d_cosim with a Verilator model.
 
@@ -30,13 +30,13 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 | startup | `cells/startup.spice` | two-sided current sense (a kick below the window, both edges for core_ok), supply detector with a PNP threshold of its own and hysteresis, pg floor comparator, supply_ok and core_ok |
 | bias | `cells/bias.spice` | PMOS bank on pg, pg capacitor, trim reference, bias output mirror |
 | analog top | `cells/junctionref_analog.spice` | the five blocks and the sky130_fd_sc_hd buffers on the controller's lines |
-| controller | `rtl/junctionref_cal.sv` | reset on supply_ok, start on core_ok, 8-cycle wait, hold, short, six trials at code minus one half, 8-cycle settle on that code, four trials over code - 8 to code + 7, done |
+| controller | `rtl/junctionref_cal.sv` | reset on supply_ok, start on core_ok, 8-cycle wait, hold, short, six trials at code minus one half, 8-cycle settle on that code, four trials over code - 8 to code + 7, 12 cycles for VREF to recover, done, clock stopped by a kit clock gate |
 | model | `model/junctionref.va`, fitted by `benches/model_compare.py` | static Verilog-A model of the calibrated part, with the settled code as a function of the held null |
 | flow | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.py` | the controller through the kit's stock OpenROAD flow on sky130hd, timed at its slow and fast corners with a 5% derate |
 
 ## Results
 
-Every figure below comes from the CI run named above the table (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. `tools/datasheet_tables.py` writes this table and the fuller one in the datasheet (`doc/datasheet.md`) from that file, which also marks each figure as before or after calibration and names its netlist. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples at each corner where the row has samples.
+Every figure below comes from the CI run named above the table (`.ci/run` on a clean clone, `signoff run signoff/junctionref.toml` whole), whose table is committed as `runs/signoff_table.md`. `tools/datasheet_tables.py` writes this table and the fuller one in the datasheet (`doc/datasheet.md`) from that file, which also marks each figure as before or after calibration and names its netlist. The runs cover tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C). Rows with mismatch samples take 20 of them, at all three corners for the residual offset, the VREF window and the amplifier's offset before calibration, and at tt alone for the others (the input pair's sigma, the tempco over seeds and the detector's trips), as each row's "Where" column in `runs/signoff_table.md` shows.
 
 <!-- results table, written by tools/datasheet_tables.py from runs/signoff_table.md -->
 

@@ -1,6 +1,6 @@
 # junctionref datasheet
 
-junctionref is a 1.2 V bandgap reference with two 5 uA bias outputs for SKY130. A PNP core with an 8:1 emitter ratio and res_high_po resistors (R2/R1 = 9.375) gives VREF as VBE of Q3 plus R2/R1 times the PTAT difference of Q1 and Q2. A two-stage Miller amplifier with an nfet_01v8_lvt input pair holds the two branch nodes x and y equal. The amplifier's offset reaches VREF multiplied by the core's gain of about 10 (the offset-to-VREF gain row of the results), so a 6-bit current DAC in the amplifier's first-stage load cancels it. At every power-up a small controller shorts the amplifier's inputs, holds the loop, and searches the code at which a StrongARM comparator reads the amplifier's output as balanced. No fuse trim is needed at test.
+junctionref is a 1.2 V bandgap reference with two 5 uA bias outputs for SKY130. A PNP core with an 8:1 emitter ratio and res_high_po resistors (R2/R1 = 9.375) gives VREF as VBE of Q3 plus R2/R1 times the PTAT difference of Q1 and Q2. A two-stage Miller amplifier with an nfet_01v8_lvt input pair holds the two branch nodes x and y equal. The amplifier's offset reaches VREF multiplied by the core's gain of about 10 (the gain from amplifier offset to VREF in the results), so a 6-bit current DAC in the amplifier's first-stage load cancels it. At every power-up a small controller shorts the amplifier's inputs, holds the loop, and searches the code at which a StrongARM comparator reads the amplifier's output as balanced. No fuse trim is needed at test.
 
 A PMOS bank on pg feeds the three core branches, the amplifier's tail and a low-voltage cascode mirror that sinks the two bias currents. A start-up block leaves the zero-current and the full-current states, and its supply detector, with a PNP threshold of its own, holds the controller in reset until the supply is valid.
 
@@ -38,13 +38,13 @@ The controller and the macro are joined inside the IP by the lines below. They a
 | Clock | | 1 | | MHz |
 | Load on vref | | 10 | | pF |
 
-VREF is the top of R2 and has an output impedance near 105 kOhm at low frequency (row vref_output_impedance of the results), so each microampere drawn from it moves it by about 0.1 V. Load it with MOS gates and its 10 pF capacitor only. Each bias output is loaded in the benches by a diode-connected pfet_01v8 of W/L = 4/2 to vdd. The corners of every figure are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples where a row has samples.
+VREF is the top of R2 and has an output impedance near 105 kOhm at low frequency (the output impedance row of the results), so each microampere drawn from it moves it by about 0.1 V. Load it with MOS gates and its 10 pF capacitor only. Each bias output is loaded in the benches by a diode-connected pfet_01v8 of W/L = 4/2 to vdd. The corners of every figure are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 mismatch samples where a row has samples, at all three corners or at tt alone as the row's "Worst, where" column shows.
 
 ## Calibration
 
 After the supply detector's rising trip, supply_ok releases the controller's reset. The controller waits for core_ok and eight clock cycles, sets hold and short, and runs six trials, each at its code minus one half step, so that the search returns the code nearest the null. The loop then settles for eight cycles on that code, and four more trials search code - 8 to code + 7, clamped to the DAC, with the loop at its new current. hold is released, then short one cycle later, and the controller waits twelve more cycles in the closed loop while VREF climbs back from the level that hold kept. done then rises with VREF within 2 mV of its final value at every corner, with up to 16 mV of offset. The time from the start of a 1 us ramp to done is the first row of the results.
 
-Once done is high, the controller stops its own clock through a sky130_fd_sc_hd__dlclkp_1 clock gate and draws only its leakage and the gate's clock input (rows controller_current and controller_leakage of the results, from the flow's power report). It ignores core_ok and cmp from then on. supply_ok, however, includes the core current window, so a core current that leaves its window after done, as in a supply dip below the regulation floor or a disturbance that throws the loop out of its state, drops supply_ok, resets the controller and lowers done. The part then calibrates again once the core current is back in its window. done therefore always means a calibrated VREF in its operating state. A drop of supply_ok at any time restarts the sequence.
+Once done is high, the controller stops its own clock through a sky130_fd_sc_hd__dlclkp_1 clock gate and draws only its leakage and the gate's clock input (the controller current and leakage rows of the results, from the flow's power report). It ignores core_ok and cmp from then on. supply_ok, however, includes the core current window, so a core current that leaves its window after done, as in a supply dip below the regulation floor or a disturbance that throws the loop out of its state, drops supply_ok, resets the controller and lowers done. The part then calibrates again once the core current is back in its window. done therefore always means a calibrated VREF in its operating state. A drop of supply_ok at any time restarts the sequence.
 
 ## Results
 
