@@ -7,15 +7,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-PROGRAM = "drift"
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-# The core comes from signoff's netlist, schematic or extracted, and the other
-# blocks are always their schematics
-BLOCKS = ["error_amp", "bias", "startup", "comparator"]
+from macro_run import BLOCKS, ROOT, Runner  # noqa: E402
+
+PROGRAM = "drift"
 TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|^undefined parameter|too (few|many) parameters", re.I)
 FIGURES = ["xy_early", "xy_late", "vref_late", "core_ok_low", "supply_ok_low"]
 
 # Power-up and reading windows, in microseconds. core_ok rises about 8 us into
@@ -29,11 +26,7 @@ WINDOW = 5
 # operating points, but a power-up reaches the state that the part reaches.
 DECK = """\
 junctionref amplifier x - y at mid code, {temp} C
-.include "{header}"
-.include "{netlist}"
-{blocks}.include "{buffers}"
-.include "{root}/cells/junctionref_analog.spice"
-.temp {temp}
+{includes}.temp {temp}
 
 * supply ramp
 vsup vdd 0 pwl(0 0 1u {{vdd}})
@@ -76,24 +69,9 @@ echo "supply_ok_low = $&supply_ok_low"
 """
 
 
-def fail(message):
-    print(f"{PROGRAM}: error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set; run this bench through signoff")
-    return value
-
-
-def buffer_library():
-    path = (Path(environment("PDK_ROOT")) / environment("PDK") / "libs.ref" / "sky130_fd_sc_hd"
-            / "spice" / "sky130_fd_sc_hd.spice")
-    if not path.is_file():
-        fail(f"the kit's standard cell netlist {path} is missing")
-    return path
+RUNNER = Runner(PROGRAM)
+fail = RUNNER.fail
+environment = RUNNER.environment
 
 
 def deck(temp, blocks=BLOCKS):
@@ -104,27 +82,12 @@ def deck(temp, blocks=BLOCKS):
         early_start=STOP - 3 * WINDOW,
         early_end=STOP - 2 * WINDOW,
         late_start=STOP - WINDOW,
-        header=environment("SIGNOFF_HEADER"),
-        netlist=environment("SIGNOFF_NETLIST"),
-        root=ROOT,
-        blocks="".join(f'.include "{ROOT}/cells/{block}.spice"\n' for block in blocks),
-        buffers=buffer_library(),
+        includes=RUNNER.includes(blocks),
     )
 
 
 def simulate(folder, name, text):
-    (folder / name).write_text(text)
-    log = folder / (Path(name).stem + ".log")
-    with open(log, "w", encoding="utf-8") as handle:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
-    output = log.read_text(encoding="utf-8", errors="replace")
-    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
-    if errors:
-        fail(f"ngspice: {errors[0]}; see {log}")
-    if done.returncode != 0:
-        fail(f"ngspice exited with code {done.returncode}; see {log}")
-    return output
+    return RUNNER.simulate(folder, name, text)
 
 
 def values(output, name):

@@ -73,11 +73,10 @@ junctionref amplifier nulls at {temp:g} C
 {includes}
 .temp {temp:g}
 
-* Shunt every node with 100 GOhm, 10 pA a volt against the DAC's 9 nA units.
-* Without it the ops fail on some seeds at fast_hot and -40 C, with the start-up
-* block's detector PNPs singular, and no option of gmin or source stepping
-* served every seed tried.
-.option rshunt=1e11
+* Shunt every node with 10 GOhm, 0.1 nA a volt against the DAC's 9 nA units.
+* Without it the held ops fail on some seeds and corners with the core's PNPs
+* singular.
+.option rshunt=1e10
 
 .include "{root}/benches/held_loop.spice"
 
@@ -87,12 +86,16 @@ set vdd_text = "{vdd}"
 {closed_loop}
 
 * hold pg at its closed-loop level
-op
-if v(cok) < {vdd} / 2
+* The loop is powered up from zero rather than solved as an op, which failed
+* at fast_hot and -40 C with every stepping ngspice has.
+tran 0.1u 60u uic
+let last = length(time) - 1
+let core_ok_end = v(cok)[last]
+if core_ok_end < {vdd} / 2
   echo "error: core_ok is low in the closed loop at {temp:g} C"
   quit 1
 end
-let pg_closed = v(pg)
+let pg_closed = v(pg)[last]
 set pg_level = "$&pg_closed"
 alter vpg dc = $pg_level
 alter rpg resistance = 1

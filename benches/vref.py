@@ -1,21 +1,17 @@
 #!/usr/bin/env python3
 """VREF over temperature after calibration at 27 C"""
 
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-PROGRAM = "vref"
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-# The core comes from signoff's netlist, schematic or extracted, and the other
-# blocks are always their schematics
-BLOCKS = ["error_amp", "bias", "startup", "comparator"]
+from macro_run import BLOCKS, ROOT, Runner  # noqa: E402
+
+PROGRAM = "vref"
+
 LINES = ["trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "hold", "short", "strobe"]
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|^undefined parameter|too (few|many) parameters", re.I)
 
 # A VREF at 27 C in the sweep further than this from the end of the
 # calibration means that the sweep found another operating point
@@ -38,13 +34,6 @@ POINT_NAMES = ["vref", "xy", "supply_ok", "core_ok", "settle"]
 SETTLE_TOLERANCE = 20e-6
 SMOOTH_TOLERANCE = 0.2e-3
 SMOOTH_DEGREE = 5
-
-INCLUDES = """\
-.include "{header}"
-.include "{netlist}"
-{blocks}.include "{buffers}"
-.include "{root}/cells/junctionref_analog.spice"
-"""
 
 # The calibration is the offset bench's deck, held at 27 C. Each edit must
 # match that deck exactly once, so that a change there fails here loudly.
@@ -123,58 +112,15 @@ rusage time
 """
 
 
-def fail(message):
-    print(f"{PROGRAM}: error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set; run this bench through signoff")
-    return value
-
-
-def buffer_library():
-    path = (Path(environment("PDK_ROOT")) / environment("PDK") / "libs.ref" / "sky130_fd_sc_hd"
-            / "spice" / "sky130_fd_sc_hd.spice")
-    if not path.is_file():
-        fail(f"the kit's standard cell netlist {path} is missing")
-    return path
-
-
-def includes(blocks=BLOCKS):
-    return INCLUDES.format(
-        header=environment("SIGNOFF_HEADER"),
-        netlist=environment("SIGNOFF_NETLIST"),
-        root=ROOT,
-        blocks="".join(f'.include "{ROOT}/cells/{block}.spice"\n' for block in blocks),
-        buffers=buffer_library(),
-    )
+RUNNER = Runner(PROGRAM)
+fail = RUNNER.fail
+environment = RUNNER.environment
+includes = RUNNER.includes
+value = RUNNER.value
 
 
 def simulate(folder, name, deck):
-    print(f"{PROGRAM}: simulating {name} at {os.environ.get('SIGNOFF_CORNER', '?')}"
-          f", seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
-    (folder / name).write_text(deck)
-    log = folder / (Path(name).stem + ".log")
-    with open(log, "w", encoding="utf-8") as handle:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(encoding="utf-8", errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if errors:
-        fail(f"ngspice: {errors[0]}; see {log}")
-    if done.returncode != 0:
-        fail(f"ngspice exited with code {done.returncode}; see {log}")
-    return text
-
-
-def value(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if not found:
-        fail(f"the simulation printed no {name}")
-    return float(found[-1])
+    return RUNNER.simulate(folder, name, deck)
 
 
 def calibrate(folder, blocks=BLOCKS):

@@ -21,14 +21,15 @@ ALONE = "schematic, start-up block alone"
 RULES = [
     (r"^Verilog-A model against transistors", "after", "model against " + EXTRACTED),
     (r"^Self-checking bench|^Icarus reset test", "none", "RTL with a behavioural amplifier"),
-    (r"^Routed controller|^Worst (setup|hold) slack", "none", "routed controller netlist"),
+    (r"^Routed controller|^Worst (setup|hold) slack|^Controller's", "none", "routed controller netlist"),
     (r"start-up block alone|^Rising trip of the supply detector over mismatch|"
      r"^Falling trip of the supply detector over mismatch", "before", ALONE),
-    (r"^Rising trip|^Falling trip|^Start-up|state: VREF enters|^supply_ok first rises", "before", EXTRACTED),
+    (r"^Rising trip|^Falling trip|^Start-up|state: VREF enters|^supply_ok first", "before", EXTRACTED),
     (r"before calibration|^Input pair offset|^Trim span|^DC PSRR|^Core loop|^Overshoot|"
-     r"^Gain from amplifier offset", "before", EXTRACTED),
+     r"^Gain from amplifier offset|^VREF's output impedance|^Amplifier's x - y|mid code", "before", EXTRACTED),
     (r"after calibration|calibrated at 27 C|^Calibrated|^Box-method tempco over|^Bias output current|"
-     r"^Power-up at 1.62 V", "after", EXTRACTED),
+     r"^Power-up at 1.62 V|^Power-up to a steady|^VREF when done rises|^Largest change of each bias output",
+     "after", EXTRACTED),
 ]
 
 STATE = {"after": "after calibration", "before": "before calibration or at mid code", "none": "no calibration"}
