@@ -54,17 +54,30 @@ EMITTER = (1.825, 4.875)
 Q1 = (2, 2)
 Q3 = (2, 4)
 
-# resistor array
-SEGMENT_WIDTH = 2.85
-SEGMENT_BODY = 22.3
-HALF_BODY = 11.15
+# resistor row
+UNIT_WIDTH = 2.85
+UNIT_BODY = 22.3
+SHORT_BODY = 5.78
 HEAD = 2.08
-SEGMENT_PITCH = 3.33
-RES_X = 1.6
-RES_Y = 64.0
-DUMMY_SLOTS = [0, 1, 44, 45]
-R1_SLOTS = [7, 17, 28, 38]
-HALF_SLOT = 43
+R1_WIDTH = 5.73
+R1_BODY = 1.335
+R1_STACK = 4
+R1_GAP = 0.21
+SPACE = 0.48
+RES_X = 0.175
+RES_Y = 66.0
+RES_TOP = RES_Y + 2 * HEAD + UNIT_BODY
+PAIRS = 9
+GROUP = 4
+LICON_PITCH = 0.71
+
+# R1 links outside the row, the vss line for the dummies, and the q2 route
+LINK_TRACK = (RES_Y - 6.3, RES_Y - 0.3)
+PAIR_TOP = RES_TOP + 4.0
+VSS_LINE = (PAIR_TOP + 0.6, PAIR_TOP + 1.2)
+Q2_TRACK = (55.0, 59.2)
+Q2_STRAP = (20.5, 24.925)
+Q3_STRAP = (7.26, 9.26)
 
 # input pair quad
 QUAD_X = 10.0
@@ -110,24 +123,28 @@ class Drawing:
         rows = int((y2 - y1 + space) / (size + space) + 1e-6)
         if columns < 1 or rows < 1:
             raise ValueError(f"no cut of layer {layer} fits in {x1, y1, x2, y2}")
-        left = x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2
-        bottom = y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2
+        left = snap(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2)
+        bottom = snap(y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2)
         for i in range(columns):
             for j in range(rows):
-                x = snap(left + i * (size + space))
-                y = snap(bottom + j * (size + space))
+                x = round(left + i * (size + space), 3)
+                y = round(bottom + j * (size + space), 3)
                 self.box(layer, x, y, x + size, y + size)
 
-    def via(self, cut, lower, upper, x1, y1, x2, y2):
-        """Draw a via array with both metals over the same box."""
+    def via(self, cut, lower, upper, x1, y1, x2, y2, cut_box=None):
+        """Draw a via array with both metals over the same box.
+
+        cut_box, where given, holds the cuts, so that the arrays of two
+        overlapping boxes do not overlap.
+        """
         self.box(lower, x1, y1, x2, y2)
         self.box(upper, x1, y1, x2, y2)
-        self.cuts(cut, x1, y1, x2, y2, ENCLOSURE[cut])
+        self.cuts(cut, *(cut_box or (x1, y1, x2, y2)), ENCLOSURE[cut])
 
-    def stack(self, top, x1, y1, x2, y2):
+    def stack(self, top, x1, y1, x2, y2, cut_box=None):
         """Stack vias from metal 1 up to the given metal over one box."""
         for cut, lower, upper in [(VIA1, MET1, MET2), (VIA2, MET2, MET3), (VIA3, MET3, MET4)]:
-            self.via(cut, lower, upper, x1, y1, x2, y2)
+            self.via(cut, lower, upper, x1, y1, x2, y2, cut_box)
             if upper == top:
                 return
 
@@ -217,145 +234,195 @@ def pnp_center(position):
     return column * PNP_PITCH + 3.35, PNP_Y + row * PNP_PITCH + 3.35
 
 
-# resistor array
+# resistor row
 
-def resistor_plan():
-    """Return the role, chain index and direction of each slot of the array.
+def row_roles():
+    """Return the role of each column of the row, left to right."""
+    roles = ["dummy", "dummy", "short", "r2"]
+    for pair in range(PAIRS):
+        roles += ["r1", "r1"]
+        if pair < PAIRS - 1:
+            roles += ["r2"] * GROUP
+    return roles + ["r2", "short", "dummy", "dummy"]
 
-    R1 and R2 each run as a serpentine, so an even index enters at the bottom
-    and leaves at the top, and an odd one the reverse.
-    """
-    plan = {}
-    r2_index = 0
-    r1_index = 0
-    for slot in range(46):
-        if slot in DUMMY_SLOTS:
-            plan[slot] = ("dummy", None)
-        elif slot in R1_SLOTS:
-            plan[slot] = ("r1", r1_index)
-            r1_index += 1
-        else:
-            plan[slot] = ("r2", r2_index)
-            r2_index += 1
+
+def row_plan():
+    """Return each column of the row as (role, left edge, width)."""
+    plan = []
+    left = RES_X
+    for role in row_roles():
+        width = R1_WIDTH if role == "r1" else UNIT_WIDTH
+        plan.append((role, left, width))
+        left += width + SPACE
     return plan
 
 
-def slot_center(slot):
-    return RES_X + slot * SEGMENT_PITCH
+def column_segments(role, left, width):
+    """Return the poly extent (bottom, top) of each segment of one column."""
+    if role == "short":
+        return [(RES_Y, RES_Y + 2 * HEAD + SHORT_BODY)]
+    if role != "r1":
+        return [(RES_Y, RES_TOP)]
+    length = 2 * HEAD + R1_BODY
+    height = R1_STACK * length + (R1_STACK - 1) * R1_GAP
+    bottom = RES_Y + (RES_TOP - RES_Y - height) / 2
+    return [(bottom + k * (length + R1_GAP), bottom + k * (length + R1_GAP) + length)
+            for k in range(R1_STACK)]
 
 
-def segment_span(slot):
-    """Return the bottom and top of a segment's poly."""
-    top = RES_Y + 2 * HEAD + SEGMENT_BODY
-    if slot == HALF_SLOT:
-        return top - 2 * HEAD - HALF_BODY, top
-    return RES_Y, top
-
-
-def head_metal(slot, end):
-    bottom, top = segment_span(slot)
+def head_metal(span, end):
+    """Return the metal 1 extent (bottom, top) over one head of a segment."""
+    bottom, top = span
     if end == "bottom":
         return bottom + 0.06, bottom + HEAD + 0.025
     return top - HEAD - 0.025, top - 0.06
 
 
-def draw_segment(drawing, slot):
-    x = slot_center(slot)
-    half = SEGMENT_WIDTH / 2
-    bottom, top = segment_span(slot)
-    drawing.box(POLY, x - half, bottom, x + half, top)
-    drawing.box(POLYRES, x - half, bottom + HEAD, x + half, top - HEAD)
+def draw_segment(drawing, left, width, span):
+    x = left + width / 2
+    bottom, top = span
+    drawing.box(POLY, left, bottom, left + width, top)
+    drawing.box(POLYRES, left, bottom + HEAD, left + width, top - HEAD)
 
     # contact heads
     # The kit's precision resistors take 0.19 x 2.0 um contact slots, which
     # start at the edge of the resistor body.
-    for slot_left in (-1.16, -0.45, 0.26, 0.97):
-        drawing.box(LICON, x + slot_left, bottom + 0.08, x + slot_left + 0.19, bottom + HEAD)
-        drawing.box(LICON, x + slot_left, top - HEAD, x + slot_left + 0.19, top - 0.08)
-    drawing.box(LI, x - half, bottom, x + half, bottom + 2.16)
-    drawing.box(LI, x - half, top - 2.16, x + half, top)
+    slots = int((width - 0.72) / LICON_PITCH + 1e-6) + 1
+    first = x - ((slots - 1) * LICON_PITCH + 0.19) / 2
+    for k in range(slots):
+        slot_left = first + k * LICON_PITCH
+        drawing.box(LICON, slot_left, bottom + 0.08, slot_left + 0.19, bottom + HEAD)
+        drawing.box(LICON, slot_left, top - HEAD, slot_left + 0.19, top - 0.08)
+    drawing.box(LI, left, bottom, left + width, bottom + 2.16)
+    drawing.box(LI, left, top - 2.16, left + width, top)
     for end in ("bottom", "top"):
-        y1, y2 = head_metal(slot, end)
-        drawing.box(MET1, x - 1.405, y1, x + 1.405, y2)
-        drawing.cuts(MCON, x - 1.405, y1, x + 1.405, y2, 0.03)
+        y1, y2 = head_metal(span, end)
+        drawing.box(MET1, left + 0.02, y1, left + width - 0.02, y2)
+        drawing.cuts(MCON, left + 0.02, y1, left + width - 0.02, y2, 0.03)
 
 
-def head_via(drawing, slot, end):
-    x = slot_center(slot)
-    y1, y2 = head_metal(slot, end)
-    drawing.via(VIA1, MET1, MET2, x - 1.3, y1, x + 1.3, y2)
+def head_stack(drawing, column, end, top_metal):
+    """Stack vias from a head of a single-segment column up to top_metal."""
+    _, left, width = column
+    span = column_segments(*column)[0]
+    y1, y2 = head_metal(span, end)
+    x = left + width / 2
+    drawing.stack(top_metal, x - 1.3, y1, x + 1.3, y2)
 
 
-def stub(drawing, slot, end, reach):
-    """Run a metal 1 stub from a head out of the array, ending at reach."""
-    x = slot_center(slot)
-    y1, y2 = head_metal(slot, end)
-    if end == "bottom":
-        drawing.box(MET1, x - 0.5, reach, x + 0.5, y1 + 1.0)
-    else:
-        drawing.box(MET1, x - 0.5, y2 - 1.0, x + 0.5, reach)
+def draw_r2(drawing, columns):
+    """Wire R2 from q3 to vref and return the heads that q3 and vref land on.
+
+    Each group between two R1 pairs enters and leaves at the top, where the
+    jumps over the pairs run in metal 3, so that the bottom of the row is
+    left to R1. The short segments stand on the bottom edge, and q3 and vref
+    reach their upper heads from below in metal 4.
+    """
+    chain = [column for column in columns if column[0] in ("r2", "short")]
+    top_y = head_metal((RES_Y, RES_TOP), "top")
+    bottom_y = head_metal((RES_Y, RES_TOP), "bottom")
+    ends = ["bottom", "top"]
+    for index, (column, following) in enumerate(zip(chain, chain[1:])):
+        end = ends[index % 2]
+        x1 = column[1] + column[2] / 2
+        x2 = following[1] + following[2] / 2
+        y1, y2 = bottom_y if end == "bottom" else top_y
+        if following[1] - column[1] < UNIT_WIDTH + SPACE + 0.01:
+            drawing.box(MET1, x1, y1, x2, y2)
+            continue
+
+        # jump over an R1 pair in metal 3
+        head_stack(drawing, column, end, MET3)
+        head_stack(drawing, following, end, MET3)
+        middle = (y1 + y2) / 2
+        drawing.box(MET3, x1 - 0.5, middle - 0.5, x2 + 0.5, middle + 0.5)
+    return chain[0], chain[-1]
 
 
-def draw_resistor_array(drawing, plan):
-    top = RES_Y + 2 * HEAD + SEGMENT_BODY
-    for slot in plan:
-        draw_segment(drawing, slot)
+# R1 route
+# Metal and cuts in series with R1 stay under 4 Ohm, because capacitance-only
+# extraction does not see them and each ohm moves VREF by about 0.05 mV and
+# 0.12 ppm/C. The kit's head stands for the contact from poly up to metal 1
+# over the head. What lies beyond it, including the spread within each head's
+# metal 1, was solved as a sheet network of the metals and via arrays as drawn,
+# with each head's current spread evenly over its mcon array and the kit's
+# 0.125 Ohm/sq for metal 1 and 2, 0.047 Ohm/sq for metal 3 and 4, 4.5 Ohm a
+# via1 cut and 3.41 Ohm a via2 or via3 cut:
+#   54 links in the columns: both heads under one metal 1 and metal 2 plate,
+#      5.69 um wide with 0.33 um between the head plates, 1.25 squares from
+#      array to array, 221 via1 cuts: 0.029 Ohm each, 1.55 Ohm
+#   9 links across the pairs: metal 1 and 2, 11.9 um wide, over both top heads
+#      and 6 um above them, 925 via1 cuts: 0.066 Ohm each, 0.60 Ohm
+#   8 links between pairs: metal 1 to 4 stacked, a track 6 um high and 25 um
+#      long (about 1400 via1, 950 via2 and 950 via3 cuts) and a 5.69 x 4.8 um
+#      drop from each head (221, 140 and 140 cuts): 0.135 Ohm each, 1.08 Ohm
+#   q2 end: metal 1 to 4 down to 55 um and across, a 4.4 um strap of metal 3
+#      and 4 to the Q2 ring, and the ring and emitter stacks: 0.22 Ohm
+#   y end: metal 1 and 2 from the first head to the port: 0.06 Ohm
+# The sum is 3.5 Ohm. Q1's metal 4 to the x port, about 0.9 Ohm with its via
+# stack, offsets part of it, because the loop holds x and y equal.
 
-    # implants over the whole array
-    left = slot_center(0) - SEGMENT_WIDTH / 2
-    right = slot_center(45) + SEGMENT_WIDTH / 2
+def column_box(column, y1, y2):
+    _, left, width = column
+    return left + 0.02, y1, left + width - 0.02, y2
+
+
+def draw_r1(drawing, columns):
+    """Wire R1 from y to q2 and return its first and last columns."""
+    r1 = [column for column in columns if column[0] == "r1"]
+
+    # links inside each column
+    for column in r1:
+        spans = column_segments(*column)
+        for lower, upper in zip(spans, spans[1:]):
+            y1 = head_metal(lower, "top")[0]
+            y2 = head_metal(upper, "bottom")[1]
+            drawing.via(VIA1, MET1, MET2, *column_box(column, y1, y2))
+
+    # links across each pair above the top heads
+    for left, right in zip(r1[0::2], r1[1::2]):
+        y1 = head_metal(column_segments(*left)[-1], "top")[0]
+        drawing.via(VIA1, MET1, MET2, left[1] + 0.02, y1, right[1] + right[2] - 0.02, PAIR_TOP)
+
+    # links between pairs below the row, metal 1 to 4
+    for left, right in zip(r1[1:-1:2], r1[2::2]):
+        for column in (left, right):
+            y2 = head_metal(column_segments(*column)[0], "bottom")[1]
+            drop = column_box(column, LINK_TRACK[1] - 0.5, y2)
+            drawing.stack(MET4, *drop, cut_box=column_box(column, LINK_TRACK[1] + 0.1, y2))
+        drawing.stack(MET4, left[1] + 0.02, LINK_TRACK[0], right[1] + right[2] - 0.02, LINK_TRACK[1])
+    return r1[-1], r1[0]
+
+
+def draw_resistor_row(drawing):
+    columns = row_plan()
+    for column in columns:
+        for span in column_segments(*column):
+            draw_segment(drawing, column[1], column[2], span)
+
+    # implants over the whole row
+    left = columns[0][1]
+    right = columns[-1][1] + columns[-1][2]
     for layer, margin in ((NPC, 0.095), (PSDM, 0.11), (RPM, 0.2)):
-        drawing.box(layer, left - margin, RES_Y - margin, right + margin, top + margin)
-
-    # R2 serpentine
-    r2 = sorted((index, slot) for slot, (role, index) in plan.items() if role == "r2")
-    for (index, slot), (_, following) in zip(r2, r2[1:]):
-        end = "top" if index % 2 == 0 else "bottom"
-        y1, y2 = head_metal(slot, end)
-        if following == slot + 1:
-            drawing.box(MET1, slot_center(slot), y1, slot_center(following), y2)
-        else:
-            head_via(drawing, slot, end)
-            head_via(drawing, following, end)
-            drawing.box(MET2, slot_center(slot), y1, slot_center(following), y2)
-
-    # R1 serpentine over tracks outside the heads
-    r1 = sorted((index, slot) for slot, (role, index) in plan.items() if role == "r1")
-    for (index, slot), (_, following) in zip(r1, r1[1:]):
-        if index % 2 == 0:
-            end, track = "top", (top + 0.7, top + 1.3)
-        else:
-            end, track = "bottom", (RES_Y - 1.3, RES_Y - 0.7)
-        for each in (slot, following):
-            reach = track[1] + 0.1 if end == "top" else track[0] - 0.1
-            stub(drawing, each, end, reach)
-            x = slot_center(each)
-            drawing.cuts(VIA1, x - 0.5, track[0], x + 0.5, track[1], 0.085)
-        drawing.box(MET2, slot_center(slot) - 0.5, track[0], slot_center(following) + 0.5, track[1])
+        drawing.box(layer, left - margin, RES_Y - margin, right + margin, RES_TOP + margin)
 
     # dummies, both heads to vss
-    vss_line = (top + 2.4, top + 3.0)
-    for pair in (DUMMY_SLOTS[:2], DUMMY_SLOTS[2:]):
+    dummies = [column for column in columns if column[0] == "dummy"]
+    for pair in (dummies[:2], dummies[2:]):
         for end in ("bottom", "top"):
-            y1, y2 = head_metal(pair[0], end)
-            drawing.box(MET1, slot_center(pair[0]), y1, slot_center(pair[1]), y2)
-            for slot in pair:
-                head_via(drawing, slot, end)
-        x1 = slot_center(pair[0]) - 1.3
-        x2 = slot_center(pair[1]) + 1.3
-        drawing.box(MET2, x1, head_metal(pair[0], "bottom")[0], x2, vss_line[1])
-    drawing.box(MET2, VSS_RAIL[0], vss_line[0], slot_center(45) + 1.3, vss_line[1])
-    return vss_line
+            y1, y2 = head_metal((RES_Y, RES_TOP), end)
+            drawing.box(MET1, pair[0][1] + 1.425, y1, pair[1][1] + 1.425, y2)
+            for column in pair:
+                x = column[1] + column[2] / 2
+                drawing.via(VIA1, MET1, MET2, x - 1.3, y1, x + 1.3, y2)
+        x1 = pair[0][1] + 0.125
+        x2 = pair[1][1] + pair[1][2] - 0.125
+        drawing.box(MET2, x1, head_metal((RES_Y, RES_TOP), "bottom")[0], x2, VSS_LINE[1])
+    drawing.box(MET2, VSS_RAIL[0], VSS_LINE[0], right - 0.125, VSS_LINE[1])
 
-
-def terminal(drawing, slot, end):
-    """Bring a chain end out below the array on a metal 2 pad and return it."""
-    x = slot_center(slot)
-    y1, _ = head_metal(slot, end)
-    pad = (x - 0.6, y1 - 3.26, x + 0.6, y1 - 2.26)
-    stub(drawing, slot, end, pad[1])
-    drawing.via(VIA1, MET1, MET2, *pad)
-    return pad
+    r2_first, r2_last = draw_r2(drawing, columns)
+    r1_first, r1_last = draw_r1(drawing, columns)
+    return r2_first, r2_last, r1_first, r1_last
 
 
 # input pair quad
@@ -490,50 +557,54 @@ def build(kit_gds, output):
     roles = pnp_roles()
     draw_pnp_array(drawing, unit, roles)
 
-    print("bgr_core: drawing the resistor array", flush=True)
-    plan = resistor_plan()
-    vss_line = draw_resistor_array(drawing, plan)
-    vref_pad = terminal(drawing, 2, "bottom")
-    y_pad = terminal(drawing, R1_SLOTS[0], "bottom")
-    q2_pad = terminal(drawing, R1_SLOTS[-1], "bottom")
+    print("bgr_core: drawing the resistor row", flush=True)
+    s1, s2, r1_first, r1_last = draw_resistor_row(drawing)
 
     print("bgr_core: drawing the input pair", flush=True)
     rails = draw_quad(drawing)
 
     print("bgr_core: routing", flush=True)
     # vss rail down the left side
-    drawing.box(MET2, VSS_RAIL[0], 0.0, VSS_RAIL[1], vss_line[1])
+    drawing.box(MET2, VSS_RAIL[0], 0.0, VSS_RAIL[1], VSS_LINE[1])
 
     # x from Q1 down to the bottom edge in metal 4
     qx, qy = pnp_center(Q1)
     drawing.box(MET4, qx - 1.25, 0.0, qx + 1.25, qy)
 
-    # q2 from the ring out to the last R1 segment in metal 3
+    # q2 from the last R1 head down and across to the Q2 ring
+    y2 = head_metal(column_segments(*r1_last)[0], "bottom")[1]
+    drawing.stack(MET4, *column_box(r1_last, Q2_TRACK[0], y2),
+                  cut_box=column_box(r1_last, Q2_TRACK[1] + 0.1, y2))
+    drawing.stack(MET4, r1_last[1] + 0.02, Q2_TRACK[0], Q2_STRAP[1], Q2_TRACK[1])
     ring_y = PNP_Y + 3 * PNP_PITCH + EMITTER[0]
-    channel_q2 = (57.2, 57.8)
-    drawing.box(MET3, 3 * PNP_PITCH + EMITTER[1], ring_y, 36.5, ring_y + 3.05)
-    drawing.box(MET3, 35.9, ring_y, 36.5, channel_q2[1])
-    q2x = (q2_pad[0] + q2_pad[2]) / 2
-    drawing.box(MET3, 35.9, channel_q2[0], q2x + 0.3, channel_q2[1])
-    drawing.box(MET3, q2x - 0.3, channel_q2[0], q2x + 0.3, q2_pad[3])
-    drawing.via(VIA2, MET2, MET3, *q2_pad)
+    drawing.via(VIA3, MET3, MET4, Q2_STRAP[0], ring_y, Q2_STRAP[1], Q2_TRACK[1],
+                cut_box=(Q2_STRAP[0], ring_y, Q2_STRAP[1], Q2_TRACK[0] - 0.1))
 
-    # q3 from Q3 up to the half segment in metal 4
-    channel_q3 = (58.9, 59.5)
+    # q3 from Q3 to the upper head of the left short segment in metal 4
     qx, qy = pnp_center(Q3)
-    drawing.box(MET4, qx - 1.25, qy, qx + 1.25, channel_q3[1])
-    hx = slot_center(HALF_SLOT)
-    drawing.box(MET4, qx - 1.25, channel_q3[0], hx + 0.6, channel_q3[1])
-    y1, y2 = head_metal(HALF_SLOT, "bottom")
-    drawing.box(MET4, hx - 0.6, channel_q3[0], hx + 0.6, y2)
-    drawing.stack(MET4, hx - 1.3, y1, hx + 1.3, y2)
+    drawing.box(MET4, Q3_STRAP[0], qy - 1.25, qx + 1.25, qy + 1.25)
+    y1, y2 = head_metal(column_segments(*s1)[0], "top")
+    drawing.box(MET4, Q3_STRAP[0], qy - 1.25, Q3_STRAP[1], y2)
+    head_stack(drawing, s1, "top", MET4)
+
+    # vref from the upper head of the right short segment down in metal 4
+    x = s2[1] + s2[2] / 2
+    y1, y2 = head_metal(column_segments(*s2)[0], "top")
+    head_stack(drawing, s2, "top", MET4)
+    drawing.box(MET4, x - 1.0, LINK_TRACK[0], x + 1.0, y2)
+    vref_pad = (x - 1.0, LINK_TRACK[0], x + 1.0, LINK_TRACK[0] + 1.0)
+
+    # y just below the first R1 head
+    y2 = head_metal(column_segments(*r1_first)[0], "bottom")[1]
+    drawing.via(VIA1, MET1, MET2, *column_box(r1_first, RES_Y - 2.0, y2))
+    y_pad = column_box(r1_first, RES_Y - 2.0, RES_Y - 1.0)
 
     # ports
     qx, _ = pnp_center(Q1)
     drawing.port("vss", MET2, VSS_RAIL[0], 0.0, VSS_RAIL[1], 1.0)
     drawing.port("x", MET4, qx - 1.25, 0.0, qx + 1.25, 1.0)
     drawing.port("y", MET2, *y_pad)
-    drawing.port("vref", MET2, *vref_pad)
+    drawing.port("vref", MET4, *vref_pad)
     for net, box in rails.items():
         drawing.port(net, MET3, *box)
 
