@@ -164,3 +164,18 @@ supply_ok rising before the logic supply
 ----------------------------------------
 
 At fast_hot supply_ok first rose 0.43 us into the 1 us ramp, with vdd near 0.8 V, and only then fell and rose again after the detector's trip. Probes of the start-up block showed all three inputs of supply_ok's NAND high at once, though a DC sweep of the block keeps det_hi and core_ok low up to the trip. Both detector stages carried a few nanoamperes against their 116 nA tails, so det_out floated and rode at 0.73 of vdd on coupling from the rising gates. In the current sense, hi fell before kick had risen, because kick carried the pull-down driver's gate to ground while hi_n's load rode with vdd, so core_ok, a NOR of the two, went high for a moment. At tt and slow_cold det_out stayed under det_n's threshold, which is why those corners passed. Three 0.1 pF capacitors now set the power-up levels: kick to vdd, and det_out and pg_out to ground. supply_ok then first rises 3.1 to 6.4 us after vdd passes 1.44 V at tt, slow_cold and fast_hot (row powerup_reset_held, CI run of 8d7cd86) and 2.1 to 6.4 us after at the eight crossings (``runs/crossings.md``), and the detector's hysteresis grows by about 5 mV (detector bench outside CI, revision 0ba8a6b's start-up block). If you shrink these capacitors or move kick's to ground, the early rise comes back.
+
+Curvature correction tilted by the res corners
+----------------------------------------------
+
+R1 now takes 40% of its resistance from contact heads, which have no temperature coefficient in the kit's combined models, and this cancels most of VREF's bow. Between the res corners the kit moves the body of res_high_po by +13.85% and -14.77% and the head by only 12.5%, so R2/R1 shifts with the corner and tilts VREF. The vref bench at tt with res and cap high and low (a configuration outside the repository that adds those two corners) gave a tilt, the slope of a straight-line fit against the tt run, of +3.5 ppm/C at res high and -8.9 ppm/C at res low (extracted core of revision 4308e28). The core of revision ed0de43 tilted by -2.2 and +4.0 ppm/C at the same corners (schematic), so the correction's own tilt is +5.7 and -12.9 ppm/C, against a budget of 3 ppm/C, and the box tempco is 5.4 and 8.3 ppm/C there. The tilt grows with the head share, and a share of 0.40 was kept because a share of 0.35 left 4.1 ppm/C at typical against 2.7, each centred on its best R2 (scan of head shares, schematic). The box tempco of the extracted core is 2.8, 3.2 and 4.8 ppm/C at tt, slow_cold and fast_hot (revision 4308e28), because the process corners there tilt the other way.
+
+Copies of R2 left at the old value
+----------------------------------
+
+With R2 at 93 kOhm for the correction, the model missed the transistors by 1.08 mV at 125 C at slow_cold (model bench, revision 4308e28), against 0.26 mV with the bias block's copies of R2 (xra, xrb) cut from l = 102 to l = 92.35. Those copies still hold 102.6 kOhm, so branches a and b run about 48 mV more VSD than branch c, which the model does not carry. With the copies at l = 92.35 the box tempco of the extracted core becomes 4.1, 5.4 and 6.1 ppm/C at the three corners and the curve needs about 0.07 of an R2 segment more, and DC PSRR returns from 81 to 61 dB at typical and from 68 to 56 dB at slow_cold (copies edited in a copy of the tree, not committed).
+
+Via arrays off the grid
+-----------------------
+
+The first draw of the new resistor row had 1168 via2 spacing errors and overlapping cut arrays. Each cut of a centred array was snapped to the 5 nm grid on its own, so a few neighbours landed 0.195 um apart, and a drop and its track each filled the box where they overlap. The array now snaps its first cut and steps by the exact pitch, and overlapping boxes take their cuts from separate regions.
