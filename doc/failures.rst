@@ -205,3 +205,18 @@ Supply rejection lost to the copies of R2
 DC PSRR was 43.4 dB at ff, 1.62 V and 125 C with res and cap low, against 56 to 62 dB at the three corners (psrr bench, a49c0a9). The 0.35 um copies of R2 under branches a and b measured 95.9 kOhm against R2's 91.3 kOhm at that corner, because a narrow strip follows the poly width of the ff corner and its contact head is a smaller share of it. Branches a and b therefore sat 34 mV above VREF, and at a VSD near 0.35 V their output conductance was 29% higher than that of branch c, which tilted Ic against Ib as vdd moved. The amplifier's tail was checked and was not the cause there (VDS 0.145 V against a VDSsat of 0.115 V). The copies are now built of R2's own unit segments, the three bank drains agree within 1.2 mV at every corner and crossing run, and the psrr bench gives 57.4 dB at that crossing (revision bd6ac71). Each copy now has R2's area of poly, about 2,400 um2, and its capacitance delays the bank current into x and y. The core loop's phase margin fell by about 7 degrees, from 77.4 to 70.7 degrees at tt, and the loop bench gives 69.4 to 72.2 degrees at the three corners and 66.8 degrees at fs, 1.62 V, 125 C, the lowest of five crossings (revision bd6ac71).
 
 What is left is the amplifier's own supply error. x - y moves by -98 uV/V at tt and -167 uV/V at fast_hot, mostly because the second-stage sinks see amp_out follow vdd. The narrow copies had been cancelling part of it, so the psrr bench now gives 60.3 dB at tt (62.1 before), 57.3 dB at slow_cold (56.1), 55.6 dB at fast_hot (59.0) and 46.3 dB at fs, 1.62 V, 125 C (54.2). At that last crossing the largest single share comes from the trim reference units of the amplifier, which sit at a VSD of 79 mV, under their VDSsat of 90 mV.
+
+Curvature correction tilted by the res corners
+----------------------------------------------
+
+R1 now takes 40% of its resistance from contact heads, which have no temperature coefficient in the kit's combined models, and this cancels most of VREF's bow. Between the res corners the kit moves the body of res_high_po by +13.85% and -14.77% and the head by only 12.5%, so R2/R1 shifts with the corner and tilts VREF. The vref bench at tt with res and cap high and low (a configuration outside the repository that adds those two corners) gave a tilt, the slope of a straight-line fit against the tt run, of +3.5 ppm/C at res high and -8.9 ppm/C at res low (extracted core of revision 4308e28). The core of revision ed0de43 tilted by -2.2 and +4.0 ppm/C at the same corners (schematic), so the correction's own tilt is +5.7 and -12.9 ppm/C, against a budget of 3 ppm/C, and the box tempco is 5.4 and 8.3 ppm/C there. The tilt grows with the head share, and a share of 0.40 was kept because a share of 0.35 left 4.1 ppm/C at typical against 2.7, each centred on its best R2 (scan of head shares, schematic). The box tempco of the extracted core is 2.8, 3.2 and 4.8 ppm/C at tt, slow_cold and fast_hot (revision 4308e28), because the process corners there tilt the other way.
+
+Copies of R2 left at the old value
+----------------------------------
+
+With R2 at 93 kOhm for the correction, the model missed the transistors by 1.08 mV at 125 C at slow_cold (model bench, revision 4308e28), against 0.26 mV with the bias block's copies of R2 (xra, xrb) cut from l = 102 to l = 92.35. Those copies still hold 102.6 kOhm, so branches a and b run about 48 mV more VSD than branch c, which the model does not carry. With the copies at l = 92.35 the box tempco of the extracted core becomes 4.1, 5.4 and 6.1 ppm/C at the three corners and the curve needs about 0.07 of an R2 segment more, and DC PSRR returns from 81 to 61 dB at typical and from 68 to 56 dB at slow_cold (copies edited in a copy of the tree, not committed).
+
+Via arrays off the grid
+-----------------------
+
+The first draw of the new resistor row had 1168 via2 spacing errors and overlapping cut arrays. Each cut of a centred array was snapped to the 5 nm grid on its own, so a few neighbours landed 0.195 um apart, and a drop and its track each filled the box where they overlap. The array now snaps its first cut and steps by the exact pitch, and overlapping boxes take their cuts from separate regions.
