@@ -14,13 +14,15 @@ xpc c pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.5
 * A copy of R2 under each of xpa and xpb puts their drains at VREF, the drain of
 * xpc, over supply and temperature. Equal VSD keeps the three currents in ratio
 * as vdd moves, which would otherwise move VREF by about 10 mV/V.
-* Each copy is built of R2's own unit segments, 37 and a half, so that it
-* follows R2 through the poly width and head resistance of every corner. A
-* narrow copy does not, and left branches a and b 34 mV under c at ff, 1.62 V
-* and 125 C, where that difference of VSD cost 14 dB of supply rejection.
+* Each copy is built of R2's own segments, so that it follows R2 through the
+* poly width and head resistance of every corner. A narrow copy does not, and
+* left branches a and b 34 mV under c at ff, 1.62 V and 125 C, where that
+* difference of VSD cost 14 dB of supply rejection.
 
-* copy of R2 under xpa
-xra_1 a_drain ra_1 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
+* copies of R2, typed out by cells/r2_copies.py from here to its end line
+
+* copy of R2 under xpa, segment for segment
+xra_1 a_drain ra_1 vss sky130_fd_pr__res_high_po w=2.85 l=5.78
 xra_2 ra_1 ra_2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_3 ra_2 ra_3 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_4 ra_3 ra_4 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
@@ -55,12 +57,10 @@ xra_32 ra_31 ra_32 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_33 ra_32 ra_33 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_34 ra_33 ra_34 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_35 ra_34 ra_35 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xra_36 ra_35 ra_36 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xra_37 ra_36 ra_37 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xra_h ra_37 a vss sky130_fd_pr__res_high_po w=2.85 l=11.15
+xra_36 ra_35 a vss sky130_fd_pr__res_high_po w=2.85 l=5.78
 
-* copy of R2 under xpb
-xrb_1 b_drain rb_1 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
+* copy of R2 under xpb, segment for segment
+xrb_1 b_drain rb_1 vss sky130_fd_pr__res_high_po w=2.85 l=5.78
 xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_4 rb_3 rb_4 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
@@ -95,9 +95,8 @@ xrb_32 rb_31 rb_32 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_33 rb_32 rb_33 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_34 rb_33 rb_34 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_35 rb_34 rb_35 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xrb_36 rb_35 rb_36 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xrb_37 rb_36 rb_37 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xrb_h rb_37 b vss sky130_fd_pr__res_high_po w=2.85 l=11.15
+xrb_36 rb_35 b vss sky130_fd_pr__res_high_po w=2.85 l=5.78
+* end of the copies of R2
 
 * amplifier reference
 xpamp iref_amp pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA, PTAT so the pair's gm stays flat
