@@ -321,7 +321,7 @@ Before anything was simulated, a second-order correction by a T ln T branch was 
      - The kit PNP's model has XTI = 5.0 and EG = 1.125, so eta - 1 is 4.52 with a PTAT emitter current, not the 2.5 to 3 assumed. Even an ideal injected current left 4.5 to 9.6 ppm/C with R4 sized on the lower eta.
      - minor
      - Any curvature term is sized on simulations of the kit's devices, not on eta.
-     - tempco_nominal and tempco_nominal_corners (extracted core)
+     - tempco_corrected and tempco_corrected_corners (extracted core)
    * - K3
      - At full strength the branch moves VREF by 0.78 mV and 2.1 ppm/C for each 1% of I_Z. The VGS of I_Z's nfet_01v8 moves by about 18 mV between tt and ss or ff, which moves I_Z by 1.6 to 2.5% and tilts VREF by 3.4 to 5.3 ppm/C, and the mismatch of its two copies gives about 4% of I_Z, 8.7 ppm/C and 3.3 mV of VREF at one sigma.
      - serious
@@ -341,4 +341,4 @@ Before anything was simulated, a second-order correction by a T ln T branch was 
      - The resistor ratio had been set aside on its own tilt between the res corners, about 5 ppm/C against the 3 ppm/C budget. In the combined models the body of res_high_po moves by 13.85% between the res corners and its head by 12.5%, and the head has no temperature coefficient. With R1's head share 0.40 above R2's, the calculation gives 2.0, 6.1 and 3.2 ppm/C at tt, slow_cold and fast_hot. Its own tilt of +6.4 ppm/C at res high and -14.3 ppm/C at res low opposes the present core's own tilt at the res corners (-12.2 and +15.5 ppm/C), so the net is -5.8 and +1.2 ppm/C. Head mismatch with 2.85 um wide segments adds about 3.8 ppm/C and 1.5 mV at one sigma.
      - serious
      - R1 is made of short, wide segments whose resistance is mostly head, R2 of the long segments, and R2/R1 is centred again. The correction rests on the kit's head model, in which the combined and the plain ngspice libraries disagree on the head's temperature coefficient.
-     - tempco_nominal, tempco_nominal_corners, tempco_seeds_corners (extracted core); vref_lowest, vref_highest and vref_spread_pct over 20 seeds
+     - tempco_corrected, tempco_corrected_corners, tempco_corrected_seeds (extracted core); vref_lowest, vref_highest and vref_spread_pct over 20 seeds
