@@ -111,8 +111,8 @@ xr1_71 r1_70 r1_71 vss sky130_fd_pr__res_high_po w=5.73 l=1.335
 xr1_72 r1_71 q2 vss sky130_fd_pr__res_high_po w=5.73 l=1.335
 
 * R2, 34 unit segments and two short segments
-* R2/R1 is 8.70. The short segments' length centres VREF's curve in the box from -40 to 125 C.
-xr2_s1 vref r2_1 vss sky130_fd_pr__res_high_po w=2.85 l=5.78 $ short segment
+* R2/R1 is 8.73. The short segments' length centres VREF's curve in the box from -40 to 125 C.
+xr2_s1 vref r2_1 vss sky130_fd_pr__res_high_po w=2.85 l=7.03 $ short segment
 xr2_1 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_2 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_3 r2_3 r2_4 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
@@ -147,7 +147,7 @@ xr2_31 r2_31 r2_32 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_32 r2_32 r2_33 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_33 r2_33 r2_34 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xr2_34 r2_34 r2_35 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xr2_s2 r2_35 q3 vss sky130_fd_pr__res_high_po w=2.85 l=5.78 $ short segment
+xr2_s2 r2_35 q3 vss sky130_fd_pr__res_high_po w=2.85 l=7.03 $ short segment
 
 * resistor dummies at both ends of the array, unit segments for the same etch
 xrd1 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=22.3

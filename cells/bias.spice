@@ -22,7 +22,7 @@ xpc c pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.5
 * copies of R2, typed out by cells/r2_copies.py from here to its end line
 
 * copy of R2 under xpa, segment for segment
-xra_1 a_drain ra_1 vss sky130_fd_pr__res_high_po w=2.85 l=5.78
+xra_1 a_drain ra_1 vss sky130_fd_pr__res_high_po w=2.85 l=7.03
 xra_2 ra_1 ra_2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_3 ra_2 ra_3 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_4 ra_3 ra_4 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
@@ -57,10 +57,10 @@ xra_32 ra_31 ra_32 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_33 ra_32 ra_33 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_34 ra_33 ra_34 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xra_35 ra_34 ra_35 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xra_36 ra_35 a vss sky130_fd_pr__res_high_po w=2.85 l=5.78
+xra_36 ra_35 a vss sky130_fd_pr__res_high_po w=2.85 l=7.03
 
 * copy of R2 under xpb, segment for segment
-xrb_1 b_drain rb_1 vss sky130_fd_pr__res_high_po w=2.85 l=5.78
+xrb_1 b_drain rb_1 vss sky130_fd_pr__res_high_po w=2.85 l=7.03
 xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_4 rb_3 rb_4 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
@@ -95,7 +95,7 @@ xrb_32 rb_31 rb_32 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_33 rb_32 rb_33 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_34 rb_33 rb_34 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
 xrb_35 rb_34 rb_35 vss sky130_fd_pr__res_high_po w=2.85 l=22.3
-xrb_36 rb_35 b vss sky130_fd_pr__res_high_po w=2.85 l=5.78
+xrb_36 rb_35 b vss sky130_fd_pr__res_high_po w=2.85 l=7.03
 * end of the copies of R2
 
 * amplifier reference

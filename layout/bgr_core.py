@@ -57,7 +57,7 @@ Q3 = (2, 4)
 # resistor row
 UNIT_WIDTH = 2.85
 UNIT_BODY = 22.3
-SHORT_BODY = 5.78
+SHORT_BODY = 7.03
 HEAD = 2.08
 R1_WIDTH = 5.73
 R1_BODY = 1.335
