@@ -24,12 +24,12 @@ The analog blocks are hand-written SPICE subcircuits on the kit's devices. The c
 
 | Block | File | Contents |
 |---|---|---|
-| bgr_core | `cells/bgr_core.spice`, drawn by `layout/bgr_core.py` | Q1, Q2 (8 units), Q3 and dummies in a 5 x 5 common-centroid array, R1 and R2 as res_high_po unit segments in one interleaved row with end dummies, the NMOS input pair as a common-centroid quad with dummies |
-| error_amp | `cells/error_amp.spice` | first-stage load, second stage, Miller compensation, the trim DAC with its centring unit and half-step cell, hold and short switches, the amplifier's tail and sink lines |
+| bgr_core | `cells/bgr_core.spice`, drawn by `layout/bgr_core.py` | Q1, Q2 (8 units), Q3 and dummies in a 5 x 5 common-centroid array; R1 of 72 short, wide res_high_po segments whose contact heads correct VREF's curvature, spread through R2's row of long segments with end dummies; the NMOS input pair as a common-centroid quad with dummies |
+| error_amp | `cells/error_amp.spice` | first-stage load, second stage and hold-mode replica from one low-threshold unit, Miller compensation, the trim DAC (typed out by `cells/trim_dac.py`) with its centring unit and half-step cell, hold and short switches, the amplifier's tail and sink lines |
 | comparator | `cells/comparator.spice` | StrongARM with pfet_01v8_lvt inputs and an SR latch |
 | startup | `cells/startup.spice` | two-sided current sense (a kick below the window, both edges for core_ok), supply detector with a PNP threshold of its own and hysteresis, pg floor comparator, supply_ok and core_ok |
-| bias | `cells/bias.spice` | PMOS bank on pg, pg capacitor, trim reference, bias output mirror |
-| analog top | `cells/junctionref_analog.spice` | the five blocks and the sky130_fd_sc_hd buffers on the controller's lines |
+| bias | `cells/bias.spice` | PMOS bank on pg with copies of R2 under branches a and b (typed out by `cells/r2_copies.py`), pg capacitor, trim reference, low-voltage cascode output mirror sized for the hot overdrive |
+| analog top | `cells/junctionref_analog.spice` | the five blocks, the sky130_fd_sc_hd buffers on the controller's lines, and the power-up default of supply_ok |
 | controller | `rtl/junctionref_cal.sv` | reset on supply_ok, start on core_ok, 8-cycle wait, hold, short, six trials at code minus one half, 8-cycle settle on that code, four trials over code - 8 to code + 7, 12 cycles for VREF to recover, done, clock stopped by a kit clock gate |
 | model | `model/junctionref.va`, fitted by `benches/model_compare.py` | static Verilog-A model of the calibrated part, with the settled code as a function of the held null |
 | flow | `flow/config.mk`, `flow/constraint.sdc`, `flow/run.py` | the controller through the kit's stock OpenROAD flow on sky130hd, timed at its slow and fast corners with a 5% derate |
