@@ -132,7 +132,7 @@ The model solves the core's equations at the simulator's temperature:
     I    = (dVBE(T) - Vnull(T, code)) / R1(T)
     VREF = VBE3(T, I0) + nf VT ln(I / I0) + I R2(T)
 
-where dVBE is PTAT times a small first and second order correction, VBE3 follows VG0 + (T/T0)(VBE0 - VG0) - eta VT ln(T/T0), and R1 and R2 carry first and second order temperature coefficients. Vnull is the amplifier's null at mid code with its drift, plus the trim step times a cubic shape in the code. The settled code is the floor of the code at which the held null, as the comparator sees it with the half step, crosses zero, clamped to 0 and 63. The parameters offset, offset_t1, offset_held and trim_gain add one part's mismatch.
+where dVBE is PTAT times a small first and second order correction, VBE3 follows VG0 + (T/T0)(VBE0 - VG0) - eta VT ln(T/T0), and R1 and R2 carry first and second order temperature coefficients. R1's coefficients are the model's term for the curvature correction: fitted from the core's own run, they carry the smaller temperature coefficient of R1's head-rich segments, which bends VREF against the curvature of VBE3. Vnull is the amplifier's null at mid code with its drift, plus the trim step times a cubic shape in the code. The settled code is the floor of the code at which the held null, as the comparator sees it with the half step, crosses zero, clamped to 0 and 63. The parameters offset, offset_t1, offset_held and trim_gain add one part's mismatch.
 
 The model bench (`benches/model_compare.py`) fits every parameter at each corner from block runs of the same corner: the core alone with forced branch currents of 5 and 6 uA from -40 to 125 C, and the amplifier's nulls at nine codes at -40, 27 and 125 C with pg held at its closed-loop level, and at the held point at 27 C. It then calibrates the whole circuit on transistors at 27 C and compares VREF at -40, 27 and 125 C with the same code. The model does not carry the mismatch of the PMOS bank, so a bank whose branches differ moves the transistors and not the model, and the model_vref row fails. The planted fault bank_branch_c_wide shows this.
 
