@@ -17,6 +17,8 @@ module junctionref(vref, ibias, code, xy, gnd);
     parameter real dvbe_0 = 0.0538;          // V, VBE of Q1 less VBE of Q2 at tnom
     parameter real dvbe_t1 = 0.0;            // 1/K, departure of dVBE from PTAT
     parameter real dvbe_t2 = 0.0;            // 1/K2
+    // R1's law is the curvature correction's term: its head-rich segments
+    // give it a smaller temperature coefficient than R2's, fitted per corner.
     parameter real r1_0 = 10.7e3;            // Ohm
     parameter real r1_t1 = 0.0;              // 1/K
     parameter real r1_t2 = 0.0;              // 1/K2
