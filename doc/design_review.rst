@@ -342,3 +342,73 @@ Before anything was simulated, a second-order correction by a T ln T branch was 
      - serious
      - R1 is made of short, wide segments whose resistance is mostly head, R2 of the long segments, and R2/R1 is centred again. The correction rests on the kit's head model, in which the combined and the plain ngspice libraries disagree on the head's temperature coefficient.
      - tempco_corrected, tempco_corrected_corners, tempco_corrected_seeds (extracted core); vref_lowest, vref_highest and vref_spread_pct over 20 seeds
+
+Review of the specification as built
+------------------------------------
+
+The design that met every row of the specification (revision a49c0a9) was read as netlists and RTL and run outside CI at crossings, with offsets injected, on supply steps and with forced pg and pin voltages, and a second reading compared the documents with the committed CI table. Its cases are below with what the cells, the benches and the documents now do about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At ss, 1.98 V and -40 C with +16 mV, done rose at 64.5 us with VREF 74 mV under its final value, because done was set on the edge that released short while the loop was still recovering from hold.
+     - serious
+     - The controller waits 12 cycles in the closed loop on the final code before done. In the same case done now rises with VREF within 0.078 mV of its final value.
+     - powerup_done_error (every corner), offset_powerup_done_error (+16 and -16 mV at 1.62 V, every corner), offset_done_error (20 seeds at every corner); the logic bench checks the 12-cycle wait (logic_bench); the Icarus reset test (logic_reset); the flow rows
+   * - 18
+     - At ff and fs, 1.62 V and 125 C each bias output sat at 0.40 V in its load, where the cascode and its output device are in triode, and its current was 4.9% under its value at 1 V.
+     - serious
+     - The mirror and its cascodes are 16/2 devices with a 1/3 cascode bias device (n about 2.5), which leaves the mirror's drains 75 to 130 mV above VDSsat from -40 to 125 C.
+     - bias_compliance (each output within 1% of its value at 1.0 V for pin voltages from 0.35 V up, every corner); ``runs/crossings.md`` (compliance at the eight crossings)
+   * - 19
+     - The VREF sweeps of two fast_hot seeds alternated by up to 4.9 mV between neighbouring points, because each point of the DC sweep started from the last point's solution.
+     - serious
+     - Each temperature gets an operating point of its own and a 20 us transient from it, run again for 60 us when it ends off the loop's state. The run fails where VREF still moves over the second half of a point's transient or a point lies more than 0.2 mV from a fifth-degree fit. The same seeds of revision a49c0a9 read this way lie within 0.013 mV of the fit.
+     - vref bench at every corner and seed (vref_typical, vref_lowest, vref_highest, tempco, tempco_seeds and their goal); ``tests/test_vref.py`` (alternating points, a real bend, a moving point)
+   * - 20
+     - powerup_reset_held read supply_ok as it crossed 0.9 V, so a rise below that supply was not seen. Read at every sample, supply_ok followed the supply at 0.58 of it up to 0.63 V.
+     - serious
+     - reset_ns now counts the first sample at which supply_ok stands above half the supply, and a 0.1 pF capacitor holds the macro's supply_ok at ground until its buffer drives.
+     - powerup_reset_held at every corner; ``tests/test_powerup.py``, whose known-answer case of supply_ok high from 0.6 V gives a negative lead
+   * - 21
+     - The planted start-up fault left VREF at 0 V at slow_cold, the measurement exited non-zero, and the fault was not counted.
+     - minor
+     - A state that never enters the window gives the record's end, 105 us, as a lower bound with a note.
+     - startup_kick, which catches startup_kick_before_inverter at every corner; ``tests/test_cli.py``
+   * - 22
+     - About 40 Ohm of metal and vias sat in series with R1, which capacitance-only extraction does not see.
+     - minor
+     - R1 was drawn again as 72 short segments in nine pairs of columns, with wide links and via arrays; the layout script gives each link's width, squares and cuts, about 3.5 Ohm in all, taking the contacts over each head as part of the kit's head.
+     - No simulated row sees it, since extraction is capacitance-only; the sum in ``layout/bgr_core.py`` is a calculation, not a run. signoff/core.toml holds the drawn core to DRC and LVS.
+   * - 23
+     - The high-current edge of the sense window was 1.74 to 2.0 times the calibrated current at 125 C and 1.62 V, the release peak with +16 mV reached 0.83 of it at ff, and at 1.57 V the calibration restarted without end.
+     - serious
+     - The sense resistor is 220 kOhm, so the edge is 2.6 times the calibrated current at the lowest corner and the release peak stays at 0.55 of it.
+     - offset_powerup_release_margin (at least 1.4 at every corner, 1.62 V, +16 and -16 mV); offset_powerup_low_supply_done and offset_powerup_low_supply_residual (a steady 1.57 V, every corner)
+   * - 24
+     - supply_ok includes core_ok, so a core current excursion after done restarts the calibration, while the design review said that the controller ignores core_ok after done.
+     - minor
+     - Decided and written in the datasheet's calibration section: the controller ignores core_ok after done, but supply_ok carries the core current window, so an excursion resets the controller, lowers done and calibrates again.
+     - logic bench (core_ok toggled after done leaves every output still); the datasheet
+   * - 25
+     - Start-up from VREF between 1.42 and 1.73 V took 31 to 37 us, longer than from either state that the start-up row ran.
+     - minor
+     - The startup bench holds a third macro at about twice the nominal current, with VREF held at 1.32 V at tt and 1.51 to 1.54 V at slow_cold and fast_hot, and releases it at 8 us.
+     - startup_high at every corner
+   * - 26
+     - VREF's output resistance of about 105 kOhm and the need to load it with gates alone were not in the datasheet, the controller kept clocking after done, and its current was in no figure.
+     - minor
+     - The datasheet states both. The controller stops its clock after done through a sky130_fd_sc_hd__dlclkp_1 clock gate, and the flow's power report gives its current.
+     - vref_output_impedance; controller_current and controller_leakage; the logic bench counts the controller's clock edges after done (logic_bench)
+   * - 27
+     - Measurement code without tests (the model bench's worst pick and gain sign, the yield script, which judged VREF against 1.14 to 1.26 V, the crossings script, the trim bench's span pick), and three false claims in the documents.
+     - minor
+     - Tests for each, the yield window at 3% of the typical VREF, the trim bench refusing a missing null, and the documents corrected.
+     - ``tests/test_model_compare.py``, ``tests/test_yield.py``, ``tests/test_crossings.py``, ``tests/test_trim_pick.py``
