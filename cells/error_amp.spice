@@ -40,15 +40,29 @@ xpzo iref_amp zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=
 xrsf iref_amp sink_ref vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm
 xcsf sink_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, with the sink gates a corner near 110 kHz, eight times under the loop's crossover
 
-* second stage sink
-xmsink1 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref, works down to pg at 0.15 V
-xmsink2 amp_out sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1
+* second stage sink, cascoded
+* amp_out follows vdd, because pg sits a bank VSG under it, and through a plain
+* sink's drain conductance that gave most of VREF's supply gain. Each sink has
+* a cascode that holds its drain 0.24 to 0.28 V over vss. Below about 0.3 V on
+* amp_out the cascode goes into triode and the sink keeps working, down to pg
+* at 0.06 V at slow_cold.
+xmsink1 sink_1 sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmref
+xmsink2 sink_2 sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1
+xmcas1 amp_out cas_gate sink_1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold leaves it 0.15 V of VDS at pg 0.39 V, slow_cold
+xmcas2 amp_out cas_gate sink_2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmcas1
+
+* cascode gate
+* The diode runs at about 12 times the sinks' current density, so cas_gate sits
+* a steady 0.25 V or so above the VGS that the cascodes need.
+xpcas cas_gate zm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.3 to 0.43 uA from the current floor, so the cascodes conduct before the bank starts
+xmcasb cas_gate cas_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cas_gate 0.75 to 0.83 V
 
 * first stage load and second stage, 1.5/2 units
-* The load has 3 units a side and the second stage 16, near the ratio of the two
-* sinks' current to a load's share of the tail after the DAC's 32 units. Equal
-* current density in one geometry keeps drain_b within 3 mV of drain_a from -40
-* to 125 C. A gap between them reaches x - y through the load's and the pair's
+* The load has 3 units a side and the second stage 15, near the ratio of the two
+* sinks' current to a load's share of the tail after the DAC's 32 units, less
+* the few percent that xm2 gains from its larger VSD. Equal current density in
+* one geometry keeps drain_b within 3 mV of drain_a at tt, slow_cold and
+* fast_hot. A gap between them reaches x - y through the load's and the pair's
 * output conductance, which grows by up to five times from -40 to 125 C.
 xmla_1 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmla_2 drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -58,7 +72,7 @@ xmlb_2 drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as
 xmlb_3 drain_b drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * second stage
-* 24 um in weak inversion give 4.5 uA a gm near 100 uS, which puts the pg pole above the loop's crossover
+* 22.5 um in weak inversion give 4.6 uA a gm near 53 uS at tt, which puts the pg pole above the loop's crossover
 xm2_1 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm2_2 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm2_3 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -74,7 +88,6 @@ xm2_12 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as
 xm2_13 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm2_14 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm2_15 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2_16 amp_out drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Miller compensation, opened by hold
 xcc drain_b miller sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, crossover near 1 MHz
@@ -85,12 +98,14 @@ xsw_miller_p miller_sw hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.
 * hold-mode load on drain_b
 * While hold is high, drain_b is tied through 1 MOhm to a replica of its own closed-loop
 * level, so the preamplifier settles in under a cycle instead of slewing on the DAC's nanoamperes.
-xmrep_sink vrep sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1, the same geometry so that narrow-width effects cancel
-* The replica PMOS carries one sink's current in 9 units of the second stage's
-* geometry, one more than half the stage, because it sits at a VSD of about
-* 0.5 V while xm2 sits near 1.1 V. With half the stage's width the replica was
-* 7 to 10 mV under drain_b's closed-loop level, which biased every held
-* comparison by half a code. With 9 units it is within 3 mV at every corner.
+xmrep_sink rep_sink sink_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmsink1, the same geometry so that narrow-width effects cancel
+xmrep_cas vrep cas_gate rep_sink vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmcas1
+* The replica PMOS carries one sink's current in 8 units of the second stage's
+* geometry, half a unit more than half the stage, because it sits at a VSD of
+* about 0.5 V while xm2 sits near 1.1 V. With half the stage's width the
+* replica was 7 to 10 mV under drain_b's closed-loop level, which biased every
+* held comparison by half a code. With 8 units it is within 2.2 mV at every
+* corner and crossing run.
 xmrep_1 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrep_2 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrep_3 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -99,7 +114,6 @@ xmrep_5 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.43
 xmrep_6 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrep_7 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrep_8 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmrep_9 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrh vrep rh_end vss sky130_fd_pr__res_high_po w=0.35 l=1020 $ 1 MOhm sets the preamplifier's gain and its settling in hold
 xsw_rh_p drain_b hold_n rh_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, carries only the microamperes of the 1 MOhm tie
 xsw_rh_n drain_b hold rh_end vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsw_rh_p
@@ -112,7 +126,11 @@ xsw_hold_p pg hold amp_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.2
 * A set bit steers its units into drain_b, which lowers amp_out.
 * An NMOS follower drives the DAC gate line, since the diode alone charges its 6 pF of gates
 * with about 70 nA and takes tens of microseconds to settle after power-up.
-xmtfol vdd iref_trim trim_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line follower
+* The follower's VGS rises by body effect as its source follows vdd, about
+* 0.13 V per volt, and comes out of the reference units' VSD. A 1 um follower
+* left them 79 mV at fs, 1.62 V and 125 C, under their VDSsat, so the DAC's
+* current followed vdd. The 4 um follower leaves them at least 0.16 V.
+xmtfol vdd iref_trim trim_gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate line follower
 xmtsink trim_gate sink_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xmref for the follower
 xctref iref_trim vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets the reference loop's crossover below the gate line pole
 
