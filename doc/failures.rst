@@ -188,7 +188,7 @@ At ff, 1.62 V and 125 C the sense of core_ok's upper edge tripped at 1.77 times 
 Amplifier drift at mid code
 ---------------------------
 
-With the code held at mid code (trim 100000, hold and short low) and the loop closed, x - y moved by 0.104 mV at typical, 0.084 mV at slow_cold and 0.190 mV at fast_hot from -40 to 125 C, and by 0.66 mV at fs, 1.62 V and 125 C with res and cap low (drift bench on the cells of revision a49c0a9, extracted core). After the calibration at 27 C, VREF carries that drift times the core's gain of about 10. Probes of the operating point showed drain_b 27 to 42 mV under drain_a. The two 12 um halves of the second stage ran at 1.4 to 1.55 times the current density of the 6 um diode load, whose current is half the tail less the DAC's 32 units. The gap reaches x - y through the output conductance of the pair and of the load, whose conductance grows by up to five times from -40 to 125 C. It gave about two thirds of the -0.5 mV level of x - y and nearly all of its drift. The rest of the level, -0.17 to -0.23 mV, comes from the half-step cell, which feeds drain_b while the loop is closed, and it drifts by 0.02 to 0.05 mV. The load, the second stage and the hold-mode replica are now built from one 1.5/2 unit, with 3 units a side for the load, 16 for the second stage and 9 for the replica. drain_b then stays within 3 mV of drain_a at the three corners, and the drift is 0.044, 0.060 and 0.062 mV (drift bench, revision 0ec5a06).
+With the code held at mid code (trim 100000, hold and short low) and the loop closed, x - y moved by 0.104 mV at typical, 0.084 mV at slow_cold and 0.190 mV at fast_hot from -40 to 125 C, and by 0.66 mV at fs, 1.62 V and 125 C with res and cap low (drift bench on the cells of revision a49c0a9, extracted core). After the calibration at 27 C, VREF carries that drift times the core's gain of about 10. Probes of the operating point showed drain_b 27 to 42 mV under drain_a. The two 12 um halves of the second stage ran at 1.4 to 1.55 times the current density of the 6 um diode load, whose current is half the tail less the DAC's 32 units. The gap reaches x - y through the output conductance of the pair and of the load, whose conductance grows by up to five times from -40 to 125 C. It gave about two thirds of the -0.5 mV level of x - y and nearly all of its drift. The rest of the level, -0.17 to -0.23 mV, comes from the half-step cell, which feeds drain_b while the loop is closed, and it drifts by 0.02 to 0.05 mV. The load, the second stage and the hold-mode replica are now built from one 1.5/2 unit, with 3 units a side for the load, 16 for the second stage and 9 for the replica. drain_b then stays within 3 mV of drain_a at the three corners, and the drift is 0.044, 0.060 and 0.062 mV (drift bench, revision 0ec5a06). Since the sinks were cascoded (see "Supply rejection lost to the sinks and the trim reference"), the second stage has 15 units and the replica 8.
 
 At fs, 1.62 V and 125 C the drift is still 0.35 mV (0.076 mV at ff with the same supply and temperature). There the inputs sit at 0.55 V and the tail's drain at 0.107 V, so the tail carries 14% less than xmref while the sinks carry xmref's current, and drain_b falls 7.6 mV under drain_a at 125 C. A tail, reference and sinks of 32/4 low-threshold devices keep 93% of the current there and brought that crossing to 0.16 mV, but they also moved the drift at typical to 0.061 mV with the same unit ratio (an op at each temperature on a copy of the cell, not committed), so they are not built. The tail does not limit PSRR at ff, 1.62 V and 125 C with res and cap low. Its drain moves by 7 mV/V, and tail families from 8/4 standard to 32/4 low-threshold devices moved the figure by less than 1 dB (psrr bench, copies of the cell not committed). The new units raised it from 43.4 dB (revision a49c0a9) to 46.8 dB (revision 0ec5a06).
 
@@ -204,4 +204,53 @@ Supply rejection lost to the copies of R2
 
 DC PSRR was 43.4 dB at ff, 1.62 V and 125 C with res and cap low, against 56 to 62 dB at the three corners (psrr bench, a49c0a9). The 0.35 um copies of R2 under branches a and b measured 95.9 kOhm against R2's 91.3 kOhm at that corner, because a narrow strip follows the poly width of the ff corner and its contact head is a smaller share of it. Branches a and b therefore sat 34 mV above VREF, and at a VSD near 0.35 V their output conductance was 29% higher than that of branch c, which tilted Ic against Ib as vdd moved. The amplifier's tail was checked and was not the cause there (VDS 0.145 V against a VDSsat of 0.115 V). The copies are now built of R2's own unit segments, the three bank drains agree within 1.2 mV at every corner and crossing run, and the psrr bench gives 57.4 dB at that crossing (revision bd6ac71). Each copy now has R2's area of poly, about 2,400 um2, and its capacitance delays the bank current into x and y. The core loop's phase margin fell by about 7 degrees, from 77.4 to 70.7 degrees at tt, and the loop bench gives 69.4 to 72.2 degrees at the three corners and 66.8 degrees at fs, 1.62 V, 125 C, the lowest of five crossings (revision bd6ac71).
 
-What is left is the amplifier's own supply error. x - y moves by -98 uV/V at tt and -167 uV/V at fast_hot, mostly because the second-stage sinks see amp_out follow vdd. The narrow copies had been cancelling part of it, so the psrr bench now gives 60.3 dB at tt (62.1 before), 57.3 dB at slow_cold (56.1), 55.6 dB at fast_hot (59.0) and 46.3 dB at fs, 1.62 V, 125 C (54.2). At that last crossing the largest single share comes from the trim reference units of the amplifier, which sit at a VSD of 79 mV, under their VDSsat of 90 mV.
+What is left is the amplifier's own supply error. x - y moves by -98 uV/V at tt and -167 uV/V at fast_hot, mostly because the second-stage sinks see amp_out follow vdd. The narrow copies had been cancelling part of it, so the psrr bench now gives 60.3 dB at tt (62.1 before), 57.3 dB at slow_cold (56.1), 55.6 dB at fast_hot (59.0) and 46.3 dB at fs, 1.62 V, 125 C (54.2). At that last crossing the largest single share came from the trim reference units of the amplifier, which sat at a VSD of 79 mV, under their VDSsat of 90 mV. The next entry removes both shares.
+
+Supply rejection lost to the sinks and the trim reference
+---------------------------------------------------------
+
+With the copies of R2 built from R2's own segments, the psrr bench gave 56.9 dB at tt, 54.3 dB at slow_cold and 51.3 dB at fast_hot, and 40.7 dB at fs, 1.62 V and 125 C with res and cap low (revision 3aeb74e). Copies of the cells in which one group of devices at a time had its drain-source voltage held at its operating point for the small signal gave each group's share of VREF's supply gain (not committed). The second-stage sinks gave 1.15 of 1.44 mV/V at tt and 2.2 of 2.65 mV/V at ff, 1.62 V and 125 C with res and cap low, because amp_out follows vdd a bank VSG above pg. At the fs crossing the trim reference units gave 6.2 of 9.2 mV/V. Their VSD is their VSG less the VGS of the gate line follower, and the follower's VGS rises by body effect as its source follows vdd, by about 0.13 V per volt. They sat at 79 mV against a VDSsat of 90 mV, so their current and with it the DAC's current followed vdd. The DAC's common-mode current moves drain_a while the second stage holds drain_b, so it reaches x - y.
+
+Each sink now has a low-threshold cascode whose gate comes from a diode fed by the current floor, and the sink drains sit 0.24 to 0.28 V over vss. The gate line follower is 4 um wide instead of 1 um, and the reference units keep at least 0.16 V of VSD. The cascoded sinks lost the few percent of current that amp_out's VDS had given them, and with 16 units in the second stage drain_b rose 7 to 10 mV above drain_a at tt and fast_hot. The second stage now has 15 units, and drain_b less drain_a is 0.6, -2.5 and 2.3 mV at tt, slow_cold and fast_hot (1.6, -0.1 and 1.4 mV before). The replica's sink has the same cascode and the replica has 8 units, which keep vrep within 2.2 mV of drain_b at the corners and crossings below. The figures below come from revision a1b4baf (extracted core) against 3aeb74e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - PSRR before (dB)
+     - PSRR now (dB)
+   * - tt
+     - 56.9
+     - 70.1
+   * - slow_cold
+     - 54.3
+     - 65.6
+   * - fast_hot
+     - 51.3
+     - 68.6
+   * - ff, 1.62 V, 125 C, res and cap low
+     - 51.6
+     - 69.0
+   * - fs, 1.62 V, 125 C, res and cap low
+     - 40.7
+     - 78.7
+   * - ss, 1.62 V, 125 C, res and cap high
+     - 55.7
+     - 76.0
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 57.2
+     - 70.6
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 53.8
+     - 63.4
+   * - ff, 1.62 V, 125 C, res and cap high
+     - 50.8
+     - 65.9
+   * - ff, 1.98 V, -40 C, res and cap low
+     - 56.6
+     - 69.8
+   * - sf, 1.62 V, -40 C, res and cap high
+     - 53.2
+     - 62.7
+
+The drift bench gives 0.039, 0.051 and 0.059 mV at tt, slow_cold and fast_hot (0.044, 0.060 and 0.062 mV before), and 0.258 mV at the fs crossing (0.351 mV). The core loop's phase margin fell by about 2 degrees, to 66.7, 68.9 and 65.6 degrees. The offset bench without samples gives a residual of 0.169, 0.203 and 0.145 mV, and the trim bench a span of at least 20.0 mV each way. Around the search's decision at mid code the held nulls are +0.15 and -0.49 mV at tt, +0.13 and -0.51 mV at slow_cold and +0.24 and -0.46 mV at fast_hot, so the nominal part sits 0.20 of a step or more from a decision, against 0.27 before (a copy of the trim bench that prints the nulls at codes 28 to 35, not committed). Most of what is left comes from the trim reference current that the bias block makes, which moves the DAC's common-mode current with vdd in the same way. Holding that generator's devices gave nearly all of the 0.31 mV/V at tt and 0.42 of 0.52 mV/V at slow_cold.
