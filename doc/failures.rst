@@ -214,7 +214,7 @@ R1 now takes 40% of its resistance from contact heads, which have no temperature
 Copies of R2 left at the old value
 ----------------------------------
 
-With R2 at 93 kOhm for the correction, the model missed the transistors by 1.08 mV at 125 C at slow_cold (model bench, revision 4308e28), against 0.26 mV with the bias block's copies of R2 (xra, xrb) cut from l = 102 to l = 92.35. Those copies still hold 102.6 kOhm, so branches a and b run about 48 mV more VSD than branch c, which the model does not carry. With the copies at l = 92.35 the box tempco of the extracted core becomes 4.1, 5.4 and 6.1 ppm/C at the three corners and the curve needs about 0.07 of an R2 segment more, and DC PSRR returns from 81 to 61 dB at typical and from 68 to 56 dB at slow_cold (copies edited in a copy of the tree, not committed).
+With R2 at 93 kOhm for the correction, the model missed the transistors by 1.08 mV at 125 C at slow_cold (model bench, revision 4308e28), against 0.26 mV with the bias block's copies of R2 (xra, xrb) cut from l = 102 to l = 92.35. Those copies then held 102.6 kOhm, so branches a and b ran about 48 mV more VSD than branch c, which the model does not carry. The copies are now typed out of R2's own segment list by ``cells/r2_copies.py``, and a test fails when they differ from R2, so a change of R2 carries over. With them and the amplifier of that time the model met the transistors within 0.1 mV at the three corners (model bench, revision dc11843), and the short segments of R2 went from 5.78 to 7.03 um to centre the curve again.
 
 Via arrays off the grid
 -----------------------
