@@ -256,7 +256,7 @@ The amplifier's bias scheme (tail mirror on the bank's PTAT line with a VGS/R fl
      - At 125 C and 1.62 V with the resistor sheet 15% low the tail node sits at 0.11 to 0.13 V against a VDSsat of about 0.115 V, so at fs the tail carries 0.87 of its mirror ratio. With the inputs 0.1 V lower, at the 0.45 V that the specification allows hot, it carries 0.57 and the pair's gm falls by a third.
      - serious
      - Not built. The input common mode can be raised by taking the pair's gates from equal taps up the copies of R2 under branches a and b. The rows met at fast_hot and the crossings at 125 C (including fs) show how near the edge the present core sits.
-     - ``runs/crossings.md`` (slow_hot, fast_hot_low, fs_hot_low, including psrr); the drift bench at the three corners (amplifier_drift), whose figure at fs, 1.62 V and 125 C (0.35 mV against 0.044 to 0.062 mV at the corners) shows the tail's edge; open in ``signoff/pending``
+     - ``runs/crossings.md`` (slow_hot, fast_hot_low, fs_hot_low, including psrr); the drift bench at the three corners (amplifier_drift), whose figure at fs, 1.62 V and 125 C (0.258 mV against 0.039 to 0.059 mV at the corners, revision a1b4baf) shows the tail's edge; open in ``signoff/pending``
    * - A2
      - The mid-code trim current takes about a quarter of each side's current out of the load, and with A1 the second stage's ratio to the tail grows hot, so x - y drifts by 1.1 mV at fs and 0.5 mV at typical from -40 to 125 C. After a calibration at 27 C that tilts VREF by up to 10.7 mV at fs. The box tempco estimated from this is 21 to 27 ppm/C, inside the limit.
      - minor
