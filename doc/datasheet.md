@@ -144,9 +144,8 @@ The model bench (`benches/model_compare.py`) fits every parameter at each corner
 
 Items that are not met or not built are listed in `signoff/pending`, which CI prints. At the CI run above these are:
 
-- A calibration on a supply held at 1.57 V, just above the detector's rising trip and below the specified supply, restarts without end at fast_hot with 16 mV of offset, because the high-current sense trips when hold opens (offset_powerup bench outside CI, revision c9e0a99, extracted core). No row gates a calibration near the trips with an offset injected.
-- DC sweeps of the whole circuit can find more than one operating point of the branch currents, so two seeded VREF curves at fast_hot alternate by up to 5 mV between points (vref bench, CI run of 8d7cd86, extracted core). The transient runs reach the calibrated point.
-- At 125 C and 1.62 V with low resistors the amplifier's tail sits at the edge of saturation. The raised input common mode that would cure it is not built.
-- The planted start-up fault (kick before its inverter) stops VREF at 0 V at slow_cold, and the bench fails as it must, but the sign-off counts a run without a value as an error, not as a catch.
+- At fs, 1.62 V and 125 C with res and cap low the amplifier's tail sits at the edge of saturation with its inputs at 0.55 V, and its x - y drifts by 0.258 mV over temperature there, against at most 0.059 mV at the three corners. The raised input common mode that would cure it is not built.
+- The curvature correction tilts VREF by +5.7 ppm/C at res high and -12.9 ppm/C at res low on its own, more than its 3 ppm/C budget, because the kit moves the body of res_high_po and its contact heads by different amounts between the res corners. That tilt opposes the core's own, and the box tempco at tt with res high and low is 5.4 and 8.3 ppm/C.
+- The correction rests on the kit's model of the contact head, which the combined models give no temperature coefficient. The kit's other model library gives the head one, so measured silicon may need a different head share in R1.
 
 The figures here are simulations. Noise is not characterised, since ngspice's devices are silent in transient and the clocked comparator has no periodic noise analysis.
