@@ -250,7 +250,7 @@ xst5_b drain_b trim5_n t5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 a
 
 * centring unit, one unit always into drain_a
 * It moves the code grid by half a step. With no mismatch the null then sits
-* 0.27 to 0.32 of a step from a decision at the three corners, so the supply at
+* 0.20 to 0.34 of a step from a decision at the three corners, so the supply at
 * which the part calibrates does not pick the code.
 xmtc_1 drain_a trim_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -41,7 +41,7 @@ def section():
     # Centring unit, always on
     lines.append("\n* centring unit, one unit always into drain_a\n")
     lines.append("* It moves the code grid by half a step. With no mismatch the null then sits\n")
-    lines.append("* 0.27 to 0.32 of a step from a decision at the three corners, so the supply at\n")
+    lines.append("* 0.20 to 0.34 of a step from a decision at the three corners, so the supply at\n")
     lines.append("* which the part calibrates does not pick the code.\n")
     lines.append(f"xmtc_1 drain_a trim_gate vdd vdd {UNIT}\n")
 
