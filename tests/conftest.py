@@ -70,3 +70,18 @@ def shell():
         return Result(completed.returncode, completed.stdout, completed.stderr)
 
     return run
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    """Set what signoff gives a command bench, with a made-up kit of one empty cell library."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PDK", "nokit")
+    library = tmp_path / "pdk" / "nokit" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    library.mkdir(parents=True)
+    (library / "sky130_fd_sc_hd.spice").write_text("* cells\n")
+    return tmp_path

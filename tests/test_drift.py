@@ -149,17 +149,8 @@ def test_mismatched_vectors_fail():
 # Bench decks and their printed values
 
 @pytest.fixture
-def environment(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setenv("PDK", "nokit")
-    library = tmp_path / "pdk" / "nokit" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
-    library.mkdir(parents=True)
-    (library / "sky130_fd_sc_hd.spice").write_text("* cells\n")
-    return tmp_path
+def environment(signoff_environment):
+    return signoff_environment
 
 
 def test_deck_holds_temperature_and_mid_code(environment):

@@ -15,17 +15,8 @@ VDD = 1.8
 
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setenv("PDK", "nokit")
-    library = tmp_path / "pdk" / "nokit" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
-    library.mkdir(parents=True)
-    (library / "sky130_fd_sc_hd.spice").write_text("* cells\n")
-    return tmp_path
+def bench(signoff_environment):
+    return signoff_environment
 
 
 def calibration_log(levels=None, vref_end=1.2300, xy_after=0.2e-3):
