@@ -136,7 +136,7 @@ where dVBE is PTAT times a small first and second order correction, VBE3 follows
 
 The model bench (`benches/model_compare.py`) fits every parameter at each corner from block runs of the same corner: the core alone with forced branch currents of 5 and 6 uA from -40 to 125 C, and the amplifier's nulls at nine codes at -40, 27 and 125 C with pg held at its closed-loop level, and at the held point at 27 C. It then calibrates the whole circuit on transistors at 27 C and compares VREF at -40, 27 and 125 C with the same code. The model does not carry the mismatch of the PMOS bank, so a bank whose branches differ moves the transistors and not the model, and the model_vref row fails. The planted fault bank_branch_c_wide shows this.
 
-`make yield-200` draws 200 parts a corner from the amplifier's own seeded runs and runs them through the model's calibration and a temperature sweep. Its record is `runs/yield_200.md`, and its histograms are below. The record was made on revision 0ba8a6b, whose cells differ from those of the CI run above only by the start-up block's push.
+`make yield-200` draws 200 parts a corner from the amplifier's own seeded runs and runs them through the model's calibration and a temperature sweep. Its record is `runs/yield_200.md`, and its histograms are below. The record was made on revision 5d4158a, whose devices are those of the CI run above. Its VREF window is 3% either side of the model's typical VREF at tt, as the specification sets it.
 
 ![Yield of 200 parts on the model](yield_200.png)
 
