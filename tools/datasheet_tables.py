@@ -27,7 +27,7 @@ RULES = [
     (r"^Rising trip|^Falling trip|^Start-up|state: VREF enters|^supply_ok first", "before", EXTRACTED),
     (r"before calibration|^Input pair offset|^Trim span|^DC PSRR|^Core loop|^Overshoot|"
      r"^Gain from amplifier offset|^VREF's output impedance|^Amplifier's x - y|mid code", "before", EXTRACTED),
-    (r"after calibration|calibrated at 27 C|^Calibrated|^Box-method tempco over|^Bias output current|"
+    (r"after calibration|calibrated at 27 C|^Calibrated|^Box-method tempco|^Bias output current|"
      r"^Power-up at 1.62 V|^Power-up to a steady|^VREF when done rises|^Largest change of each bias output",
      "after", EXTRACTED),
 ]

@@ -40,47 +40,59 @@ Every figure below comes from the CI run named above the table (`.ci/run` on a c
 
 <!-- results table, written by tools/datasheet_tables.py from runs/signoff_table.md -->
 
-Figures of the CI run of revision 8d7cd86 (`runs/signoff_table.md`), rows with a limit.
+Figures of the CI run of revision e99f335 (`runs/signoff_table.md`), rows with a limit.
 
 | Figure | Limit | Range | Unit | Netlist | Status |
 |---|---|---|---|---|---|
-| Calibrated and within 2 mV of final VREF, from a 1 us supply ramp (transistors) | at most 100 | 64.065 to 68.27 | us | extracted core, other blocks schematic | met on the schematic |
-| Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state (transistors) | at most 100 | 8.9969 to 25.912 | us | extracted core, other blocks schematic | met |
-| Supply current after calibration, including both bias outputs (transistors) | at most 100 | 61.5 | uA | extracted core, other blocks schematic | met on the schematic |
-| Bias output current, each output (transistors) | at least 4.75, at most 5.25 | 5.0984 | uA | extracted core, other blocks schematic | met on the schematic |
-| Residual amplifier offset after calibration, magnitude (schematic) | at most 1 | 0.0003335 to 0.56508 | mV | extracted core, other blocks schematic | met on the schematic |
-| Input pair offset, standard deviation (schematic) | at most 4 | 1.7251 | mV | extracted core, other blocks schematic | met on the schematic |
-| Trim span from mid code to each end, input-referred at the held operating point (transistors) | at least 16 | 20.078 to 22.61 | mV | extracted core, other blocks schematic | met on the schematic |
-| VREF at 27 C after calibration at 27 C (schematic) | at least 1.14, at most 1.26 | 1.2333 | V | extracted core, other blocks schematic | met |
-| Lowest VREF from -40 to 125 C after calibration at 27 C (schematic) | at least 1.14 | 1.2139 to 1.2476 | V | extracted core, other blocks schematic | met (stretch) |
-| Highest VREF from -40 to 125 C after calibration at 27 C (schematic) | at most 1.26 | 1.2191 to 1.2532 | V | extracted core, other blocks schematic | met (stretch) |
-| Box-method tempco from -40 to 125 C, calibrated at 27 C (extracted core) | at most 75 | 23.709 to 28.206 | ppm/C | extracted core, other blocks schematic | met |
-| Box-method tempco over 20 mismatch seeds (extracted core) | at most 60 | 21.854 to 51.961 | ppm/C | extracted core, other blocks schematic | met (stretch) |
-| DC PSRR (transistors) | at least 40 | 56.061 to 62.051 | dB | extracted core, other blocks schematic | met on the schematic |
-| DC PSRR at typical (transistors) | at least 50 | 62.051 | dB | extracted core, other blocks schematic | met on the schematic (stretch) |
-| Core loop phase margin with 10 pF on VREF (transistors) | at least 50 | 75.125 to 79.544 | deg | extracted core, other blocks schematic | met on the schematic |
-| Verilog-A model against transistors, same code, at -40, 27 and 125 C (model) | at most 1 | 0.1179 to 0.4267 | mV | model against extracted core, other blocks schematic | met on the schematic |
+| Calibrated and within 2 mV of final VREF, from a 1 us supply ramp (transistors) | at most 100 | 74.506 to 80.506 | us | extracted core, other blocks schematic | met on the schematic |
+| Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state (transistors) | at most 100 | 9.4508 to 21.717 | us | extracted core, other blocks schematic | met |
+| Supply current after calibration, including both bias outputs (transistors) | at most 100 | 61.886 | uA | extracted core, other blocks schematic | met on the schematic |
+| Bias output current, each output (transistors) | at least 4.75, at most 5.25 | 5.1581 | uA | extracted core, other blocks schematic | met on the schematic |
+| Residual amplifier offset after calibration, magnitude (schematic) | at most 1 | 0.0011265 to 0.54592 | mV | extracted core, other blocks schematic | met on the schematic |
+| Input pair offset, standard deviation (schematic) | at most 4 | 1.9151 | mV | extracted core, other blocks schematic | met on the schematic |
+| Trim span from mid code to each end, input-referred at the held operating point (transistors) | at least 16 | 19.984 to 21.901 | mV | extracted core, other blocks schematic | met on the schematic |
+| VREF at 27 C after calibration at 27 C (schematic) | at least 1.14, at most 1.26 | 1.1999 | V | extracted core, other blocks schematic | met |
+| Lowest VREF from -40 to 125 C after calibration at 27 C (schematic) | at least 1.14 | 1.1814 to 1.2117 | V | extracted core, other blocks schematic | met (stretch) |
+| Highest VREF from -40 to 125 C after calibration at 27 C (schematic) | at most 1.26 | 1.184 to 1.2165 | V | extracted core, other blocks schematic | met (stretch) |
+| Box-method tempco from -40 to 125 C, calibrated at 27 C (extracted core) | at most 75 | 3.0383 to 7.5427 | ppm/C | extracted core, other blocks schematic | met |
+| Box-method tempco over 20 mismatch seeds (extracted core) | at most 60 | 4.2601 to 27.474 | ppm/C | extracted core, other blocks schematic | met (stretch) |
+| DC PSRR (transistors) | at least 40 | 66.322 to 70.759 | dB | extracted core, other blocks schematic | met on the schematic |
+| DC PSRR at typical (transistors) | at least 50 | 70.759 | dB | extracted core, other blocks schematic | met on the schematic (stretch) |
+| Core loop phase margin with 10 pF on VREF (transistors) | at least 50 | 65.223 to 68.367 | deg | extracted core, other blocks schematic | met on the schematic |
+| Verilog-A model against transistors, same code, at -40, 27 and 125 C (model) | at most 1 | 0.0847 to 0.0888 | mV | model against extracted core, other blocks schematic | met on the schematic |
 | Self-checking bench around the model, failed checks | at most 0 | 0 |  | RTL with a behavioural amplifier | met |
 | Self-checking bench around the model, cases run | at least 64 | 263 |  | RTL with a behavioural amplifier | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | RTL with a behavioural amplifier | met |
 | Routed controller, DRC and antenna violations | at most 0 | 0 |  | routed controller netlist | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 796.25 | ns | routed controller netlist | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1245 | ns | routed controller netlist | met |
-| supply_ok first rises this long after the supply passes 1.44 V on the 1 us ramp, so that the controller leaves reset at a working logic supply (transistors) | at least 0 | 3140 to 6429.3 | ns | extracted core, other blocks schematic | met on the schematic |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 796.12 | ns | routed controller netlist | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1084 | ns | routed controller netlist | met |
+| VREF when done rises less its final value, magnitude, from a 1 us supply ramp (transistors) | at most 2 | 2.45e-05 to 0.00194 | mV | extracted core, other blocks schematic | met on the schematic |
+| supply_ok first stands above half the supply this long after the supply passes 1.44 V on the 1 us ramp, every sample counted, so that the controller leaves reset at a working logic supply (transistors) | at least 0 | 3060.1 to 8129.6 | ns | extracted core, other blocks schematic | met on the schematic |
+| Box-method tempco with the curvature correction, calibrated at 27 C (extracted core) | at most 10 | 3.0383 | ppm/C | extracted core, other blocks schematic | met |
+| Box-method tempco with the curvature correction, calibrated at 27 C (extracted core) | at most 15 | 4.3436 to 7.5427 | ppm/C | extracted core, other blocks schematic | met |
+| Box-method tempco with the curvature correction over 20 mismatch seeds at every corner, printed against its 40 ppm/C target (extracted core) | at most 40 | 2.6193 to 33.931 | ppm/C | extracted core, other blocks schematic | met (stretch) |
+| Largest change of each bias output's current from its value at a pin voltage of 1.0 V, over pin voltages from 0.35 V to the supply, at mid code (transistors) | at most 1 | 0.11552 to 0.19224 | % | extracted core, other blocks schematic | met on the schematic |
 | Overshoot of the amplifier's current-floor follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0 to 1.4879e-11 | % | extracted core, other blocks schematic | met on the schematic |
-| Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0.00043459 to 0.0017763 | % | extracted core, other blocks schematic | met on the schematic |
-| Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off (transistors) | at least 10 | 14.522 to 87.122 | us | extracted core, other blocks schematic | met |
-| Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone (transistors) | at least 2 | 8.0801 to 12.898 | us | extracted core, other blocks schematic | met |
-| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp (transistors) | at most 100 | 63.505 to 68.505 | us | extracted core, other blocks schematic | met |
-| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration (transistors) | at most 1 | 0.032063 to 0.50663 | mV | extracted core, other blocks schematic | met |
-| Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro (transistors) | at most 1.62 | 1.5536 to 1.5615 | V | extracted core, other blocks schematic | met on the schematic |
-| Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp (transistors) | at least 20 | 52.513 to 54.319 | mV | extracted core, other blocks schematic | met on the schematic |
-| Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp (transistors) | at least 0 | 200.27 to 228.03 | mV | extracted core, other blocks schematic | met on the schematic |
+| Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin (transistors) | at most 10 | 0.00034827 to 0.0014007 | % | extracted core, other blocks schematic | met on the schematic |
+| VREF when done rises less its final value, magnitude, over the seeds (transistors) | at most 2 | 1.2106e-05 to 0.0025035 | mV | extracted core, other blocks schematic | met on the schematic |
+| Start-up from VREF held near 1.6 V by about twice the nominal bank current, the slowest state to leave: VREF settled within 1.14 to 1.26 V after the hold lets go (transistors) | at most 100 | 8.8734 to 30.942 | us | extracted core, other blocks schematic | met |
+| Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off (transistors) | at least 10 | 30.169 to 94.49 | us | extracted core, other blocks schematic | met |
+| Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone (transistors) | at least 2 | 10.836 to 13.02 | us | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp (transistors) | at most 100 | 74.506 to 81.506 | us | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: VREF when done rises less its final value, magnitude (transistors) | at most 2 | 0.00013272 to 0.0036541 | mV | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected: sense level of core_ok's high-current edge over the sense's peak after the first hold (transistors) | at least 1.4 | 2.0941 to 3.9581 |  | extracted core, other blocks schematic | met |
+| Power-up to a steady 1.57 V, just above the supply detector's rising trip, with +16 and -16 mV injected: done after the start of the 1 us ramp (transistors) | at most 100 | 74.506 to 81.506 | us | extracted core, other blocks schematic | met |
+| Power-up to a steady 1.57 V with +16 and -16 mV injected: residual offset after calibration (transistors) | at most 1 | 0.09385 to 0.43402 | mV | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration (transistors) | at most 1 | 0.040427 to 0.791 | mV | extracted core, other blocks schematic | met |
+| Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro (transistors) | at most 1.62 | 1.5536 to 1.5616 | V | extracted core, other blocks schematic | met on the schematic |
+| Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp (transistors) | at least 20 | 52.508 to 54.347 | mV | extracted core, other blocks schematic | met on the schematic |
+| Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp (transistors) | at least 0 | 204.17 to 261.71 | mV | extracted core, other blocks schematic | met on the schematic |
 | Rising trip of the supply detector over mismatch, start-up block alone on a 1 mV/us ramp (schematic) | at most 1.62 | 1.5388 to 1.5801 | V | schematic, start-up block alone | met on the schematic |
 | Rising trip of the supply detector over mismatch at 125 C, where the threshold is highest (schematic) | at most 1.62 | 1.5356 to 1.5812 | V | schematic, start-up block alone | met on the schematic |
 | Falling trip of the supply detector over mismatch, above 1.40 V, the lowest supply at which calibration still works at slow_cold and fast_hot (schematic) | at least 1.45 | 1.4909 to 1.5312 | V | schematic, start-up block alone | met on the schematic |
 | Rising trip less falling trip of the supply detector, start-up block alone on a 1 mV/us ramp (schematic) | at least 20 | 47.105 to 48.954 | mV | schematic, start-up block alone | met on the schematic |
 | Falls of the supply detector's output after its rising trip and before the top of a 1 mV/us up-ramp, start-up block alone (schematic) | at most 0 | 0 |  | schematic, start-up block alone | met on the schematic |
+| Largest less smallest x - y from -40 to 125 C at mid code, closed loop, hold and short low, each temperature powered up on its own and read 45 to 60 us in (extracted core) | at most 0.1 | 0.042787 to 0.06465 | mV | extracted core, other blocks schematic | met |
 
 <!-- end of results table -->
 

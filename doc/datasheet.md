@@ -52,52 +52,67 @@ Every figure below comes from the committed table of one CI run. The table is wr
 
 <!-- results table, written by tools/datasheet_tables.py from runs/signoff_table.md -->
 
-Figures of the CI run of revision 8d7cd86 (`runs/signoff_table.md`).
+Figures of the CI run of revision e99f335 (`runs/signoff_table.md`).
 
 | Figure | Limit | Range | Worst, where | Unit | Calibration | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated and within 2 mV of final VREF, from a 1 us supply ramp | at most 100 | 64.065 to 68.27 | 68.27, slow_cold | us | after calibration | extracted core, other blocks schematic | met on the schematic |
-| Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state | at most 100 | 8.9969 to 25.912 | 25.912, tt | us | before calibration or at mid code | extracted core, other blocks schematic | met |
-| Supply current after calibration, including both bias outputs | at most 100 | 61.5 | 61.5, tt | uA | after calibration | extracted core, other blocks schematic | met on the schematic |
-| Bias output current, each output | at least 4.75, at most 5.25 | 5.0984 | 5.0984, tt | uA | after calibration | extracted core, other blocks schematic | met on the schematic |
-| Residual amplifier offset after calibration, magnitude | at most 1 | 0.0003335 to 0.56508 | 0.56508, fast_hot sample 9 | mV | after calibration | extracted core, other blocks schematic | met on the schematic |
-| Amplifier offset before calibration, at mid code | no limit | -4.7834 to 3.6033 | -2.4557, tt sample 1 | mV | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
-| Input pair offset, standard deviation | at most 4 | 1.7251 | 1.7251, tt, sigma of 20 samples | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| Trim span from mid code to each end, input-referred at the held operating point | at least 16 | 20.078 to 22.61 | 20.078, tt | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| VREF at 27 C after calibration at 27 C | at least 1.14, at most 1.26 | 1.2333 | 1.2333, tt | V | after calibration | extracted core, other blocks schematic | met |
-| Lowest VREF from -40 to 125 C after calibration at 27 C | at least 1.14 | 1.2139 to 1.2476 | 1.2139, slow_cold sample 12 | V | after calibration | extracted core, other blocks schematic | met (stretch) |
-| Highest VREF from -40 to 125 C after calibration at 27 C | at most 1.26 | 1.2191 to 1.2532 | 1.2532, fast_hot sample 15 | V | after calibration | extracted core, other blocks schematic | met (stretch) |
-| Box-method tempco from -40 to 125 C, calibrated at 27 C | at most 75 | 23.709 to 28.206 | 28.206, fast_hot | ppm/C | after calibration | extracted core, other blocks schematic | met |
-| Box-method tempco over 20 mismatch seeds | at most 60 | 21.854 to 51.961 | 51.961, tt sample 4 | ppm/C | after calibration | extracted core, other blocks schematic | met (stretch) |
-| DC PSRR | at least 40 | 56.061 to 62.051 | 56.061, slow_cold | dB | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| DC PSRR at typical | at least 50 | 62.051 | 62.051, tt | dB | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic (stretch) |
-| Core loop phase margin with 10 pF on VREF | at least 50 | 75.125 to 79.544 | 75.125, fast_hot cload=10p | deg | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| Verilog-A model against transistors, same code, at -40, 27 and 125 C | at most 1 | 0.1179 to 0.4267 | 0.4267, fast_hot | mV | after calibration | model against extracted core, other blocks schematic | met on the schematic |
+| Calibrated and within 2 mV of final VREF, from a 1 us supply ramp | at most 100 | 74.506 to 80.506 | 80.506, slow_cold | us | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Start-up: VREF settled within 1.14 to 1.26 V from a 1 us ramp, from the zero-current and the full-current state | at most 100 | 9.4508 to 21.717 | 21.717, tt | us | before calibration or at mid code | extracted core, other blocks schematic | met |
+| Supply current after calibration, including both bias outputs | at most 100 | 61.886 | 61.886, tt | uA | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Bias output current, each output | at least 4.75, at most 5.25 | 5.1581 | 5.1581, tt | uA | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Residual amplifier offset after calibration, magnitude | at most 1 | 0.0011265 to 0.54592 | 0.54592, fast_hot sample 10 | mV | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Amplifier offset before calibration, at mid code | no limit | -4.3209 to 4.0672 | -4.3209, tt sample 1 | mV | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Input pair offset, standard deviation | at most 4 | 1.9151 | 1.9151, tt, sigma of 20 samples | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Trim span from mid code to each end, input-referred at the held operating point | at least 16 | 19.984 to 21.901 | 19.984, tt | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| VREF at 27 C after calibration at 27 C | at least 1.14, at most 1.26 | 1.1999 | 1.1999, tt | V | after calibration | extracted core, other blocks schematic | met |
+| Lowest VREF from -40 to 125 C after calibration at 27 C | at least 1.14 | 1.1814 to 1.2117 | 1.1814, fast_hot sample 7 | V | after calibration | extracted core, other blocks schematic | met (stretch) |
+| Highest VREF from -40 to 125 C after calibration at 27 C | at most 1.26 | 1.184 to 1.2165 | 1.2165, slow_cold sample 4 | V | after calibration | extracted core, other blocks schematic | met (stretch) |
+| Box-method tempco from -40 to 125 C, calibrated at 27 C | at most 75 | 3.0383 to 7.5427 | 7.5427, fast_hot | ppm/C | after calibration | extracted core, other blocks schematic | met |
+| Box-method tempco over 20 mismatch seeds | at most 60 | 4.2601 to 27.474 | 27.474, tt sample 12 | ppm/C | after calibration | extracted core, other blocks schematic | met (stretch) |
+| DC PSRR | at least 40 | 66.322 to 70.759 | 66.322, slow_cold | dB | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| DC PSRR at typical | at least 50 | 70.759 | 70.759, tt | dB | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic (stretch) |
+| Core loop phase margin with 10 pF on VREF | at least 50 | 65.223 to 68.367 | 65.223, fast_hot cload=10p | deg | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Verilog-A model against transistors, same code, at -40, 27 and 125 C | at most 1 | 0.0847 to 0.0888 | 0.0888, fast_hot | mV | after calibration | model against extracted core, other blocks schematic | met on the schematic |
 | Self-checking bench around the model, failed checks | at most 0 | 0 | 0, tt |  | no calibration | RTL with a behavioural amplifier | met |
 | Self-checking bench around the model, cases run | at least 64 | 263 | 263, tt |  | no calibration | RTL with a behavioural amplifier | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 | 0, tt |  | no calibration | RTL with a behavioural amplifier | met |
 | Routed controller, DRC and antenna violations | at most 0 | 0 | 0, tt |  | no calibration | routed controller netlist | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 796.25 | 796.25, tt | ns | no calibration | routed controller netlist | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1245 | 0.1245, tt | ns | no calibration | routed controller netlist | met |
-| supply_ok first rises this long after the supply passes 1.44 V on the 1 us ramp, so that the controller leaves reset at a working logic supply | at least 0 | 3140 to 6429.3 | 3140, fast_hot | ns | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| Gain from amplifier offset to VREF, closed loop at codes 24 and 40 | no limit | 9.923 to 9.9428 | 9.9326, tt |  | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
-| Supply current after calibration, including both bias outputs, at every corner | no limit | 44.683 to 87.707 | 61.5, tt | uA | after calibration | extracted core, other blocks schematic | measured on the schematic (stretch) |
-| Bias output current, each output, at every corner | no limit | 3.5744 to 7.5195 | 5.0984, tt | uA | after calibration | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 796.12 | 796.12, tt | ns | no calibration | routed controller netlist | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1084 | 0.1084, tt | ns | no calibration | routed controller netlist | met |
+| VREF when done rises less its final value, magnitude, from a 1 us supply ramp | at most 2 | 2.45e-05 to 0.00194 | 0.00194, slow_cold | mV | after calibration | extracted core, other blocks schematic | met on the schematic |
+| supply_ok first stands above half the supply this long after the supply passes 1.44 V on the 1 us ramp, every sample counted, so that the controller leaves reset at a working logic supply | at least 0 | 3060.1 to 8129.6 | 3060.1, fast_hot | ns | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Box-method tempco with the curvature correction, calibrated at 27 C | at most 10 | 3.0383 | 3.0383, tt | ppm/C | after calibration | extracted core, other blocks schematic | met |
+| Box-method tempco with the curvature correction, calibrated at 27 C | at most 15 | 4.3436 to 7.5427 | 7.5427, fast_hot | ppm/C | after calibration | extracted core, other blocks schematic | met |
+| Box-method tempco with the curvature correction over 20 mismatch seeds at every corner, printed against its 40 ppm/C target | at most 40 | 2.6193 to 33.931 | 33.931, fast_hot sample 4 | ppm/C | after calibration | extracted core, other blocks schematic | met (stretch) |
+| VREF's output impedance at 10 Hz, mid code, so a load beyond MOS gates moves VREF by this much per microampere | no limit | 88.386 to 107.42 | 97.54, tt | kOhm | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Gain from amplifier offset to VREF, closed loop at codes 24 and 40 | no limit | 9.1967 to 9.2738 | 9.2536, tt |  | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Controller's supply current at 1.8 V while it runs, typical Liberty corner, the power report's default activity (routed controller netlist) | no limit | 1.897 | 1.897, tt | uA | no calibration | routed controller netlist | measured (stretch) |
+| Controller's leakage current at 1.8 V, typical Liberty corner; once done has stopped its clock the controller draws this and the clock gate's own input current (routed controller netlist) | no limit | 0.74477 | 0.74477, tt | nA | no calibration | routed controller netlist | measured (stretch) |
+| Supply current after calibration, including both bias outputs, at every corner | no limit | 44.983 to 88.617 | 61.886, tt | uA | after calibration | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Bias output current, each output, at every corner | no limit | 3.6052 to 7.6816 | 5.1581, tt | uA | after calibration | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| Largest change of each bias output's current from its value at a pin voltage of 1.0 V, over pin voltages from 0.35 V to the supply, at mid code | at most 1 | 0.11552 to 0.19224 | 0.19224, fast_hot | % | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
 | Overshoot of the amplifier's current-floor follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin | at most 10 | 0 to 1.4879e-11 | 1.4879e-11, tt | % | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin | at most 10 | 0.00043459 to 0.0017763 | 0.0017763, slow_cold | % | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| Amplifier offset before calibration at mid code, standard deviation over the seeds | no limit | 2.0361 to 2.1524 | 2.0483, tt, sigma of 20 samples | mV | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
-| Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off | at least 10 | 14.522 to 87.122 | 14.522, tt | us | before calibration or at mid code | extracted core, other blocks schematic | met |
-| Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone | at least 2 | 8.0801 to 12.898 | 8.0801, fast_hot | us | before calibration or at mid code | extracted core, other blocks schematic | met |
-| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp | at most 100 | 63.505 to 68.505 | 68.505, slow_cold vdd=1.62 | us | after calibration | extracted core, other blocks schematic | met |
-| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration | at most 1 | 0.032063 to 0.50663 | 0.50663, slow_cold vdd=1.62 | mV | after calibration | extracted core, other blocks schematic | met |
-| Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro | at most 1.62 | 1.5536 to 1.5615 | 1.5615, tt | V | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp | at least 20 | 52.513 to 54.319 | 52.513, fast_hot | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
-| Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp | at least 0 | 200.27 to 228.03 | 200.27, fast_hot | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Overshoot of the trim reference's follower loop on a 20 nA step, 10% being a second-order loop's at 59 deg of phase margin | at most 10 | 0.00034827 to 0.0014007 | 0.0014007, slow_cold | % | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Amplifier offset before calibration at mid code, standard deviation over the seeds | no limit | 2.1337 to 2.331 | 2.1572, tt, sigma of 20 samples | mV | before calibration or at mid code | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| VREF when done rises less its final value, magnitude, over the seeds | at most 2 | 1.2106e-05 to 0.0025035 | 0.0025035, slow_cold sample 3 | mV | after calibration | extracted core, other blocks schematic | met on the schematic |
+| Start-up from VREF held near 1.6 V by about twice the nominal bank current, the slowest state to leave: VREF settled within 1.14 to 1.26 V after the hold lets go | at most 100 | 8.8734 to 30.942 | 30.942, tt | us | before calibration or at mid code | extracted core, other blocks schematic | met |
+| Zero-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off | at least 10 | 30.169 to 94.49 | 30.169, fast_hot | us | before calibration or at mid code | extracted core, other blocks schematic | met |
+| Full-current state: VREF enters its window this much sooner than with the start-up circuit's pg drivers shifted off; the amplifier also leaves this state alone | at least 2 | 10.836 to 13.02 | 10.836, tt | us | before calibration or at mid code | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: done after the start of the 1 us ramp | at most 100 | 74.506 to 81.506 | 81.506, slow_cold vdd=1.62 | us | after calibration | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: VREF when done rises less its final value, magnitude | at most 2 | 0.00013272 to 0.0036541 | 0.0036541, tt vdd=1.62 | mV | after calibration | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected: sense level of core_ok's high-current edge over the sense's peak after the first hold | at least 1.4 | 2.0941 to 3.9581 | 2.0941, fast_hot vdd=1.62 |  | after calibration | extracted core, other blocks schematic | met |
+| Power-up to a steady 1.57 V, just above the supply detector's rising trip, with +16 and -16 mV injected: done after the start of the 1 us ramp | at most 100 | 74.506 to 81.506 | 81.506, slow_cold vdd=1.57 | us | after calibration | extracted core, other blocks schematic | met |
+| Power-up to a steady 1.57 V with +16 and -16 mV injected: residual offset after calibration | at most 1 | 0.09385 to 0.43402 | 0.43402, tt vdd=1.57 | mV | after calibration | extracted core, other blocks schematic | met |
+| Power-up at 1.62 V with +16 and -16 mV injected into the input pair: residual offset after calibration | at most 1 | 0.040427 to 0.791 | 0.791, slow_cold vdd=1.62 | mV | after calibration | extracted core, other blocks schematic | met |
+| Rising trip of supply_ok on a 2 mV/us supply ramp, whole macro | at most 1.62 | 1.5536 to 1.5616 | 1.5616, tt | V | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Rising trip less falling trip of supply_ok on a 2 mV/us supply ramp | at least 20 | 52.508 to 54.347 | 52.508, fast_hot | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
+| Falling trip of supply_ok above the supply at which x - y leaves regulation by 1 mV, on a 2 mV/us down-ramp | at least 0 | 204.17 to 261.71 | 204.17, slow_cold | mV | before calibration or at mid code | extracted core, other blocks schematic | met on the schematic |
 | Rising trip of the supply detector over mismatch, start-up block alone on a 1 mV/us ramp | at most 1.62 | 1.5388 to 1.5801 | 1.5801, tt sample 2 | V | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
 | Rising trip of the supply detector over mismatch at 125 C, where the threshold is highest | at most 1.62 | 1.5356 to 1.5812 | 1.5812, tt temp=125 sample 2 | V | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
 | Falling trip of the supply detector over mismatch, above 1.40 V, the lowest supply at which calibration still works at slow_cold and fast_hot | at least 1.45 | 1.4909 to 1.5312 | 1.4909, tt sample 13 | V | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
 | Rising trip less falling trip of the supply detector, start-up block alone on a 1 mV/us ramp | at least 20 | 47.105 to 48.954 | 47.105, fast_hot | mV | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
 | Falls of the supply detector's output after its rising trip and before the top of a 1 mV/us up-ramp, start-up block alone | at most 0 | 0 | 0, tt |  | before calibration or at mid code | schematic, start-up block alone | met on the schematic |
+| Largest less smallest x - y from -40 to 125 C at mid code, closed loop, hold and short low, each temperature powered up on its own and read 45 to 60 us in | at most 0.1 | 0.042787 to 0.06465 | 0.06465, fast_hot | mV | before calibration or at mid code | extracted core, other blocks schematic | met |
 
 <!-- end of results table -->
 
