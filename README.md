@@ -1,6 +1,6 @@
 # junctionref
 
-junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain of about 10 (the model bench's offset_gain, printed in `runs/signoff_table.md`), so this calibration, not a fuse trim at test, sets the accuracy of the part.
+junctionref is a 1.2 V bandgap reference for SKY130 with two 5 uA bias outputs, made for a microcontroller platform. Its error amplifier carries a 6-bit trim DAC, and at every power-up a small controller searches the code that nulls the amplifier's offset at the loop's own operating point. The offset reaches VREF multiplied by the core's gain of about 9.2 (the model bench's offset_gain, printed in `runs/signoff_table.md`), so this calibration, not a fuse trim at test, sets the accuracy of the part.
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices. The controller is synthesisable SystemVerilog, and in the whole-circuit benches it runs against the transistors through ngspice's d_cosim with a Verilator model.
 

@@ -1,6 +1,6 @@
 # junctionref datasheet
 
-junctionref is a 1.2 V bandgap reference with two 5 uA bias outputs for SKY130. A PNP core with an 8:1 emitter ratio and res_high_po resistors (R2/R1 = 8.73) gives VREF as VBE of Q3 plus R2/R1 times the PTAT difference of Q1 and Q2. R1 is made of short, wide segments, so that 40% of its resistance is contact heads, which the kit's models give no temperature coefficient. R2/R1 then rises with temperature and cancels most of the curvature of VBE. A two-stage Miller amplifier with an nfet_01v8_lvt input pair holds the two branch nodes x and y equal. The amplifier's offset reaches VREF multiplied by the core's gain of about 10 (the gain from amplifier offset to VREF in the results), so a 6-bit current DAC in the amplifier's first-stage load cancels it. At every power-up a small controller shorts the amplifier's inputs, holds the loop, and searches the code at which a StrongARM comparator reads the amplifier's output as balanced. No fuse trim is needed at test.
+junctionref is a 1.2 V bandgap reference with two 5 uA bias outputs for SKY130. A PNP core with an 8:1 emitter ratio and res_high_po resistors (R2/R1 = 8.73) gives VREF as VBE of Q3 plus R2/R1 times the PTAT difference of Q1 and Q2. R1 is made of short, wide segments, so that 40% of its resistance is contact heads, which the kit's models give no temperature coefficient. R2/R1 then rises with temperature and cancels most of the curvature of VBE. A two-stage Miller amplifier with an nfet_01v8_lvt input pair holds the two branch nodes x and y equal. The amplifier's offset reaches VREF multiplied by the core's gain of about 9.2 (the gain from amplifier offset to VREF in the results), so a 6-bit current DAC in the amplifier's first-stage load cancels it. At every power-up a small controller shorts the amplifier's inputs, holds the loop, and searches the code at which a StrongARM comparator reads the amplifier's output as balanced. No fuse trim is needed at test.
 
 A PMOS bank on pg feeds the three core branches, the amplifier's tail and a low-voltage cascode mirror that sinks the two bias currents. A start-up block leaves the zero-current and the full-current states, and its supply detector, with a PNP threshold of its own, holds the controller in reset until the supply is valid.
 
