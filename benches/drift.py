@@ -3,13 +3,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from macro_run import BLOCKS, ROOT, Runner  # noqa: E402
+from macro_run import BLOCKS, Runner  # noqa: E402
 
 PROGRAM = "drift"
 TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
@@ -123,12 +122,7 @@ def main():
         handle.write(" ".join(["temp"] + FIGURES) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    measured = subprocess.run([sys.executable, "-m", "measure.drift", str(table),
-                               "--vdd", environment("SIGNOFF_VDD")],
-                              cwd=ROOT, capture_output=True, text=True, check=False)
-    sys.stdout.write(measured.stdout)
-    if measured.returncode != 0:
-        fail(measured.stderr.strip() or f"measure.drift exited with code {measured.returncode}")
+    RUNNER.measure("drift", table, "--vdd", environment("SIGNOFF_VDD"))
     return 0
 
 

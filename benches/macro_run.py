@@ -78,3 +78,11 @@ class Runner:
             return float(found[-1])
         except ValueError:
             self.fail(f"the simulation printed {name} = {found[-1]}, which is not a number")
+
+    def measure(self, module, *arguments):
+        """Run a measurement of measure/ on a bench's data, pass its figures through, and fail with it."""
+        measured = subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, arguments)],
+                                  cwd=ROOT, capture_output=True, text=True, check=False)
+        sys.stdout.write(measured.stdout)
+        if measured.returncode != 0:
+            self.fail(measured.stderr.strip() or f"measure.{module} exited with code {measured.returncode}")

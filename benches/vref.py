@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """VREF over temperature after calibration at 27 C"""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -251,11 +250,7 @@ def main():
     check_sweep(folder, calibration, swept)
 
     # Measure the sweep
-    measured = subprocess.run([sys.executable, "-m", "measure.tempco", str(folder / "vref.data")],
-                              cwd=ROOT, capture_output=True, text=True, check=False)
-    sys.stdout.write(measured.stdout)
-    if measured.returncode != 0:
-        fail(measured.stderr.strip() or f"measure.tempco exited with code {measured.returncode}")
+    RUNNER.measure("tempco", folder / "vref.data")
     return 0
 
 
