@@ -145,7 +145,7 @@ xmzo iref_trim zs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd
 * 7.7 uA that the bank gives at 125 C, so VDSsat stays under 0.13 V. The bias
 * device runs at half the current with a W/L twelve times smaller at equal
 * current, n near 2.5 in the square law. That puts the mirror drains at 0.14 to
-* 0.25 V, 75 to 130 mV over VDSsat from -40 to 125 C, and leave the cascode
+* 0.25 V, 75 to 130 mV over VDSsat from -40 to 125 C, and leaves the cascode
 * at least 95 mV at a pin voltage of 0.35 V.
 xpin nin pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bank unit, 5 uA input
 xpcb vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.5 uA for the cascode bias
