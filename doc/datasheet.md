@@ -160,7 +160,6 @@ The model bench (`benches/model_compare.py`) fits every parameter at each corner
 Items that are not met or not built are listed in `signoff/pending`, which CI prints. At the CI run above these are:
 
 - The output buffer of the specification's later work is not built, so VREF drives gates only.
-
 - At fs, 1.62 V and 125 C with res and cap low the amplifier's tail sits at the edge of saturation with its inputs at 0.55 V, and its x - y drifts by 0.259 mV over temperature there (`runs/crossings.md`), against at most 0.065 mV at the three corners. Two other crossings give 0.119 and 0.121 mV. The raised input common mode that would cure it is not built.
 - The curvature correction tilts VREF by +5.7 ppm/C at res high and -12.9 ppm/C at res low on its own (vref bench on the extracted core at the tt process with res and cap high and low, revision 4308e28, against the core before the correction), more than its 3 ppm/C budget, because the kit moves the body of res_high_po and its contact heads by different amounts between the res corners. That tilt opposes the core's own, and the box tempco at tt with res high and low was 5.4 and 8.3 ppm/C (vref bench on the extracted core, revision 4308e28, before the last centring of R2).
 - The correction rests on the kit's model of the contact head, which the combined models give no temperature coefficient. The kit's other model library gives the head one, so measured silicon may need a different head share in R1.
